@@ -1,0 +1,37 @@
+# ---------------------------------------------------------------------------
+# Makefile  builds netlists and logic, runs tests and sign-off
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+LEAVES   := $(patsubst cells/xschem/src/%.txt,%,$(wildcard cells/xschem/src/*.txt))
+SCHEMS   := $(LEAVES:%=cells/xschem/%.sch)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+
+.PHONY: all schematics netlists logic test signoff clean
+all: netlists logic
+
+schematics: $(SCHEMS)
+netlists: $(NETLISTS)
+
+# Schematics are typed out from device lists and committed beside them.
+cells/xschem/%.sch: cells/xschem/src/%.txt tools/schematic.py
+	$(PYTHON) tools/schematic.py $< $@
+
+# xschem wants a writable home folder, even in batch mode.
+build/netlist/%.spice: cells/xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+-include rtl/logic.mk
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+* ---------------------------------------------------------------------------
+* beryl_mirror.sp  QFG mirror with well servo and range switch
+* ---------------------------------------------------------------------------
+
+.subckt beryl_mirror RBL OUT VFREF NBIAS QRST RANGE VDD VSS
+
+* Core and servo
+xcore RBL G SRV QRSTB OUT OUTB VDD beryl_mirror_core
+xservo RBL VFREF NBIAS SRV VDD VSS beryl_well_servo
+
+* Control inverters
+xinvq QRST VSS VSS VDD VDD QRSTB sky130_fd_sc_hd__inv_1
+xinvr RANGE VSS VSS VDD VDD RANGEB sky130_fd_sc_hd__inv_1
+
+* Range switch, three units join OUT in the 16 uA range
+* With RANGE high OUTB floats up and its units stop, which costs no current.
+xmrp OUTB RANGE OUT VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrn OUTB RANGEB OUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Wire loads, estimated
+* RBL carries the n-well of the core (about 15 000 um2) and the MIM bottom plates.
+cwell  RBL  VSS 2p
+cgate  G    VSS 50f
+csrv   SRV  VSS 20f
+coutb  OUTB VSS 40f
+cout   OUT  VSS 50f
+
+.ends beryl_mirror

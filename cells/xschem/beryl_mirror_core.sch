@@ -108,27 +108,27 @@ C {devices/lab_pin.sym} 1220 530 0 1 {name=l61 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l62 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l63 sig_type=std_logic lab=RBL}
 T {same unit as MI0C} 1260 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CC0 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 500 0 0 {name=CC0 model=cap_mim_m3_1 spiceprefix=X W=40 L=40 MF=1}
 C {devices/lab_pin.sym} 1600 470 0 0 {name=l64 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1600 530 0 0 {name=l65 sig_type=std_logic lab=RBL}
-T {1.8 pF each; bottom plate on RBL keeps its parasitic off G} 1660 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 500 0 0 {name=CC1 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+T {3.2 pF each, 19 pF in all; bottom plate on RBL keeps its parasitic off G} 1660 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 500 0 0 {name=CC1 model=cap_mim_m3_1 spiceprefix=X W=40 L=40 MF=1}
 C {devices/lab_pin.sym} 2000 470 0 0 {name=l66 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 2000 530 0 0 {name=l67 sig_type=std_logic lab=RBL}
 T {same as CC0} 2060 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CC2 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CC2 model=cap_mim_m3_1 spiceprefix=X W=40 L=40 MF=1}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l68 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 0 730 0 0 {name=l69 sig_type=std_logic lab=RBL}
 T {same as CC0} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 700 0 0 {name=CC3 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 700 0 0 {name=CC3 model=cap_mim_m3_1 spiceprefix=X W=40 L=40 MF=1}
 C {devices/lab_pin.sym} 400 670 0 0 {name=l70 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 400 730 0 0 {name=l71 sig_type=std_logic lab=RBL}
 T {same as CC0} 460 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 700 0 0 {name=CC4 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 700 0 0 {name=CC4 model=cap_mim_m3_1 spiceprefix=X W=40 L=40 MF=1}
 C {devices/lab_pin.sym} 800 670 0 0 {name=l72 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 800 730 0 0 {name=l73 sig_type=std_logic lab=RBL}
 T {same as CC0} 860 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 700 0 0 {name=CC5 model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 700 0 0 {name=CC5 model=cap_mim_m3_1 spiceprefix=X W=40 L=40 MF=1}
 C {devices/lab_pin.sym} 1200 670 0 0 {name=l74 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1200 730 0 0 {name=l75 sig_type=std_logic lab=RBL}
 T {same as CC0} 1260 740 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 # Build
 # ---------------------------------------------------------------------------
 
-.PHONY: all schematics netlists logic test signoff clean
+.PHONY: all schematics netlists logic test signoff check clean
 all: netlists logic
 
 schematics: $(SCHEMS)
@@ -35,3 +35,19 @@ build/netlist/%.spice: cells/xschem/%.sch
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Test and sign-off
+# ---------------------------------------------------------------------------
+
+test: all logic-test
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/beryl.toml
+
+# The test command of CI: build, unit tests, whole sign-off, open items.
+check: test
+	signoff run signoff/beryl.toml
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending

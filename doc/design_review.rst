@@ -1,0 +1,117 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review findings of the column and their cover
+.. ---------------------------------------------------------------------------
+
+=============================
+beryl-mac design review table
+=============================
+
+1 Findings on the plan
+======================
+
+The plan of the column was reviewed before design by hand analysis of concrete
+cases. The table below lists each finding with its failing case, its severity,
+the fix taken into the design and the bench that covers it. Severity is
+*blocking* (the function fails), *limit* (a row of the specification is missed)
+or *margin* (a row is met with less margin than budgeted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With G on a fixed diode bias, zero cells leave the input units at 1.3 U_T of V_SD, so INL is about 0.8 LSB, and 16 cells at 70 C need more than 0.3 V of forward bias.
+     - blocking
+     - A well servo drives G during QRST until V_F is 0.18 V for the present current. G floats during INTEGRATE.
+     - sweep (inl, forward_bias), fullscale, stability
+   * - R2
+     - A packet sized at V_INT of 0.38 V gives 2.73 to 2.81 pC at the real 0.50 V, so the code at 11 cells reads 9.6 to 10.1 LSB.
+     - limit
+     - C_PK sized on the V_INT at the end of transfer. V_TH and V_RST come from a divider on VREF.
+     - convert (main_tt, main)
+   * - R3
+     - During reset the output current is parked in the V_RST divider, which releases V_INT at 0.91 V instead of 0.48 V.
+     - limit
+     - The output current is steered to a dump node held by a follower while RST_INT is asserted (make before break).
+     - convert (V_INT error at release)
+   * - R4
+     - The replica mean moves every cell, so sigma of full scale reaches 0.89 % in the 64 uA range.
+     - limit
+     - Current-setting read NMOS in strong inversion, about 13 um2.
+     - fullscale (10 samples)
+   * - R5
+     - A registered packet phase lands 1.5 clocks after its decision and V_INT peaks at 0.75 to 0.81 V.
+     - margin
+     - The phase generator builds the packet phases from kit cells in the same clock.
+     - convert (V_INT peak)
+   * - R6
+     - Through a one-unit diode, G settles in 9 to 45 us, and a range change leaves it 35 mV off at the end of SETTLE.
+     - limit
+     - The well servo drives G. RANGE takes effect at START.
+     - startup, convert
+   * - R7
+     - Packet plates switched together leave the rails by up to 0.8 V.
+     - limit
+     - Delayed bottom-plate phases: the top plate joins V_INT first and returns to VSS first.
+     - convert (plate forward bias)
+   * - R8
+     - Sizing C_QFG for a coupling of 0.6 costs 50 pF of MIM.
+     - margin
+     - C_QFG sized for the input impedance, counting the gate-to-bulk capacitance.
+     - zin
+   * - R9
+     - Packet phases without an INTEGRATE term keep moving packets through LATCH, IDLE and SETTLE.
+     - blocking
+     - The packet phases include INTEGRATE, and the SR latch is held reset while RST_INT is asserted.
+     - convert (two conversions back to back)
+   * - R10
+     - C_PK of 1.8 pF at the real V_INT gives 11.8 LSB at tt.
+     - limit
+     - C_PK set so that 15 uA gives a count of 75 at tt.
+     - convert (main_tt)
+   * - R11
+     - 800 um2 mirror units give sigma of full scale of 0.60 to 0.63 %.
+     - limit
+     - Larger units and a 13 um2 read NMOS.
+     - fullscale
+   * - R12
+     - A 45 to 74 kOhm V_RST tap leaves C_INT 60 to 100 mV high at the end of SETTLE after a conversion.
+     - margin
+     - C_INT returns to the dump node, held by a follower that sinks up to 20 uA.
+     - convert (V_INT error at release)
+   * - R13
+     - The right-half-plane zero of the G to RBL path leaves 3 to 25 degrees if the servo is sized to settle within 5 mV.
+     - limit
+     - The servo is sized for 60 degrees at zero cells, and the release rule is a V_F window of 0.15 to 0.21 V.
+     - stability, convert (V_F at release)
+
+2 Findings of the second review
+===============================
+
+Two further cases were raised against the plan. Each is kept here with the
+bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A change from the 64 uA to the 16 uA range at START puts up to 80 uA into the dump follower while V_RWL settles, which can leave C_INT high at the end of SETTLE.
+     - margin
+     - The dump amplifier is rated for the 80 uA transient and C_INT recovery, and the V_INT error at release is printed for a conversion that follows a range change at 16 cells.
+     - convert (V_INT error at release)
+   * - S2
+     - The stability bench left out the dump loop and the V_RWL loop at 16 active rows.
+     - limit
+     - Every feedback loop prints its phase margin in one bench, the dump loop at 4 and 20 uA with C_INT connected and the V_RWL loop at 0 and 16 rows.
+     - stability

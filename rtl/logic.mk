@@ -1,0 +1,34 @@
+# ---------------------------------------------------------------------------
+# logic.mk  sequencer build for d_cosim and its unit testbench
+# ---------------------------------------------------------------------------
+
+IVERILOG   ?= iverilog
+VVP        ?= vvp
+LOGIC_DIR  := build/logic
+LOGIC_RTL  := rtl/beryl_seq.sv
+LOGIC_FLAGS = -g2012 -Wall -Wno-timescale
+
+.PHONY: logic logic-test
+
+logic: $(LOGIC_DIR)/beryl_seq_cosim.vvp
+
+# ---------------------------------------------------------------------------
+# Co-simulation image
+# ---------------------------------------------------------------------------
+# ngspice loads this through ivlng (simulation="ivlng" in the d_cosim model).
+# The wrapper is compiled first, so its timescale also covers beryl_seq.
+
+$(LOGIC_DIR)/beryl_seq_cosim.vvp: rtl/beryl_seq_cosim.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(LOGIC_FLAGS) -s beryl_seq_cosim -o $@ $^
+
+# ---------------------------------------------------------------------------
+# Unit testbench
+# ---------------------------------------------------------------------------
+
+$(LOGIC_DIR)/tb_beryl_seq.vvp: rtl/tb_beryl_seq.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(LOGIC_FLAGS) -s tb_beryl_seq -o $@ $^
+
+logic-test: $(LOGIC_DIR)/tb_beryl_seq.vvp
+	$(VVP) -n $<

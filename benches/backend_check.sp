@@ -1,0 +1,100 @@
+* ---------------------------------------------------------------------------
+* backend_check.sp  conversion of a bench current by the back end
+* ---------------------------------------------------------------------------
+
+.include ../cells/spice/beryl_backend.sp
+
+.param iin   = 15u
+.param vint0 = 0.8
+.csparam vhalf = {vdd/2}
+.csparam iin_c = {iin}
+
+* supplies and references
+vdd      vdd     0       {vdd}
+vdda     vdda    0       {vdd}
+vref     vref_s  0       0.9
+rref     vref_s  vref    50
+ibias    vdd     nbias   2u
+rbias    vdd     nbias   10meg
+xnbias   nbias   nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror output, a Norton source
+iout     vdd     iout_s  {iin}
+rout     vdd     iout_s  10meg
+vmeter   iout_s  iout    0
+
+* clock and sequence, through kit buffers
+* Rising clock edges fall at 20 ns + k x 100 ns. RST_INT is asserted on the
+* first edge and released on the ninth, and INTEGRATE runs for 128 clocks.
+vclk     clk_s   0  pulse(0 {vdd} 20n 1n 1n 49n 100n)
+vrst     rst_s   0  pwl(0 0 21n 0 22n {vdd} 821n {vdd} 822n 0 13621n 0 13622n {vdd})
+vint     int_s   0  pwl(0 0 821n 0 822n {vdd} 13621n {vdd} 13622n 0)
+xbclk    clk_s   0 0 vdd vdd clk      sky130_fd_sc_hd__buf_2
+xbrst    rst_s   0 0 vdd vdd rst_int  sky130_fd_sc_hd__buf_2
+xbint    int_s   0 0 vdd vdd integ    sky130_fd_sc_hd__buf_2
+cdec     dec     0  5f
+
+* back end
+xbe      iout vref clk integ rst_int dec nbias vdda 0 beryl_backend
+
+* V_INT starts high, as at the end of a conversion
+.ic v(xbe.v_int)={vint0}
+
+.control
+save v(dec) v(clk) v(rst_int) v(integ) v(xbe.v_int) v(xbe.v_rst) v(xbe.dump) v(xbe.top) v(xbe.bottom) v(vdda) i(vdda) i(vref) i(vmeter)
+tran 0.1n 13.7u
+
+* decisions, sampled just ahead of each rising clock edge
+let count = 0
+let count127 = 0
+let k = 9
+while k <= 136
+  let tsample = 20n + k*100n - 2n
+  meas tran decision find v(dec) at=$&tsample
+  if decision > vhalf
+    let count = count + 1
+    if k <= 135
+      let count127 = count127 + 1
+    end
+  end
+  let k = k + 1
+end
+print count
+
+* release, peak and plate checks
+meas tran trelease when v(rst_int)=vhalf fall=1
+meas tran vint_release find v(xbe.v_int) at=trelease
+meas tran vrst_release find v(xbe.v_rst) at=trelease
+let vint_release_error_v = vint_release - vrst_release
+print vint_release_error_v
+meas tran vint_peak_v max v(xbe.v_int) from=trelease to=13.62u
+let plate_fwd_v = -1*vecmin(v(xbe.top))
+let below = -1*vecmin(v(xbe.bottom))
+if below > plate_fwd_v
+  let plate_fwd_v = below
+end
+let above = vecmax(v(xbe.top) - v(vdda))
+if above > plate_fwd_v
+  let plate_fwd_v = above
+end
+let above = vecmax(v(xbe.bottom) - v(vdda))
+if above > plate_fwd_v
+  let plate_fwd_v = above
+end
+print plate_fwd_v
+
+* packet charge from the charge balance of C_INT over 127 decisions
+let tend = 20n + 135*100n + 20n
+meas tran vint_end find v(xbe.v_int) at=$&tend
+meas tran charge_in integ i(vmeter) from=trelease to=$&tend
+let packet_pc = 1e12*(charge_in - 20p*(vint_end - vint_release))/count127
+print packet_pc
+
+* supply
+meas tran ivdd_avg avg i(vdda) from=trelease to=13.62u
+meas tran ivref_avg avg i(vref) from=trelease to=13.62u
+let supply_ua = -1e6*ivdd_avg
+let vref_ua = -1e6*ivref_avg
+print supply_ua vref_ua
+.endc
+.end

@@ -1,0 +1,129 @@
+* ---------------------------------------------------------------------------
+* convert.sp  two conversions back to back through the whole column
+* ---------------------------------------------------------------------------
+.include ../cells/spice/beryl_column.sp
+
+* Supplies and bench references
+vdd    vdd   0 {vdd}
+vrefin vrefin 0 0.9
+rref   vrefin vref 100
+iiref  vdd   iref 16u
+riref  vdd   iref 10meg
+
+* Clock and reset, 1 ns edges through 1 kOhm
+vclk   clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk   clk_source clk 1k
+vrst   rst_source 0 pwl(0 0 120n 0 121n {vdd})
+rrst   rst_source rst_n 1k
+
+* Write lines idle
+vwwl   wwl_source 0 0
+rwwl   wwl_source wwl 1k
+
+* First conversion: 16 cells in the other range, START seen at 250 ns.
+* At its DONE (13.95 us) RANGE and the activations change, and START is held
+* through the LATCH clock, so the second conversion starts on the DONE edge.
+.param first = {1 - range64}
+vrange range_source 0 pwl(0 {first*vdd} 13.98u {first*vdd} 13.981u {range64*vdd})
+rrange range_source range 1k
+vstart start_source 0 pwl(0 0 180n 0 181n {vdd} 280n {vdd} 281n 0 13.98u 0 13.981u {vdd} 14.08u {vdd} 14.081u 0)
+rstart start_source start 1k
+vact_on  act_on  0 {vdd}
+vact_off act_off 0 pwl(0 {vdd} 13.98u {vdd} 13.981u 0)
+ract0 act_on act0 1k
+ract1 act_on act1 1k
+ract2 act_on act2 1k
+ract3 act_on act3 1k
+ract4 act_on act4 1k
+ract5 act_on act5 1k
+ract6 act_on act6 1k
+ract7 act_on act7 1k
+ract8 act_on act8 1k
+ract9 act_on act9 1k
+ract10 act_on act10 1k
+ract11 act_off act11 1k
+ract12 act_off act12 1k
+ract13 act_off act13 1k
+ract14 act_off act14 1k
+ract15 act_off act15 1k
+
+* ---------------------------------------------------------------------------
+* Sequencer through d_cosim
+* ---------------------------------------------------------------------------
+* in = {dec, start, rst_n, clk}, out = {count[7:0], done, integrate, rst_int, qrst}
+
+ato_logic [dec start rst_n clk] [dec_d start_d rst_n_d clk_d] to_logic
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+
+asequencer [dec_d start_d rst_n_d clk_d]
++ [count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
++  done_d integrate_d rst_int_d qrst_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/beryl_seq_cosim.vvp"] delay=300p
+
+ato_analog
++ [count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
++  done_d integrate_d rst_int_d qrst_d]
++ [count7 count6 count5 count4 count3 count2 count1 count0
++  done integrate rst_int qrst] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ input_load=1f t_rise=100p t_fall=100p
+
+xcol iref vref range
++ act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
++ wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
++ wbl wblb clk qrst rst_int integrate dec vdd 0 beryl_column
+vwbl  wbl_source  0 0
+rwbl  wbl_source  wbl  1k
+vwblb wblb_source 0 {vdd}
+rwblb wblb_source wblb 1k
+
+.control
+set num_threads=1
+save clk start done rst_int dec range vdd count0 count1 count2 count3 count4 count5 count6 count7
++ xcol.xbackend.v_int xcol.xbackend.v_rst xcol.xbackend.top xcol.xbackend.bottom xcol.rbl xcol.vrwl
+tran 2n 28.2u
+
+let half = v(vdd)[0] / 2
+meas tran start_rise when v(start)=$&half rise=2
+meas tran done_rise  when v(done)=$&half rise=2
+meas tran done_fall  when v(done)=$&half fall=2
+meas tran release    when v(rst_int)=$&half fall=2
+let cycles = ceil((done_fall - start_rise) / 100n)
+echo "cycles = $&cycles"
+
+let sample = done_rise + 50n
+meas tran level0 find v(count0) at=$&sample
+meas tran level1 find v(count1) at=$&sample
+meas tran level2 find v(count2) at=$&sample
+meas tran level3 find v(count3) at=$&sample
+meas tran level4 find v(count4) at=$&sample
+meas tran level5 find v(count5) at=$&sample
+meas tran level6 find v(count6) at=$&sample
+meas tran level7 find v(count7) at=$&sample
+let count = (level0 gt half) + 2 * (level1 gt half) + 4 * (level2 gt half) + 8 * (level3 gt half)
++ + 16 * (level4 gt half) + 32 * (level5 gt half) + 64 * (level6 gt half) + 128 * (level7 gt half)
+let code_lsb = count / 5 - 4
+echo "count = $&count"
+echo "code_lsb = $&code_lsb"
+
+* Second conversion: release, peak and plates
+meas tran vint_release find v(xcol.xbackend.v_int) at=$&release
+meas tran vrst_release find v(xcol.xbackend.v_rst) at=$&release
+meas tran rbl_release  find v(xcol.rbl) at=$&release
+let vint_release_error_v = vint_release - vrst_release
+let vf_release_v = v(vdd)[0] - rbl_release
+echo "vint_release_error_v = $&vint_release_error_v"
+echo "vf_release_v = $&vf_release_v"
+meas tran vint_peak_v max v(xcol.xbackend.v_int) from=$&release to=$&done_rise
+let top_low    = -v(xcol.xbackend.top)
+let bottom_low = -v(xcol.xbackend.bottom)
+let top_high    = v(xcol.xbackend.top) - v(vdd)
+let bottom_high = v(xcol.xbackend.bottom) - v(vdd)
+meas tran top_low_max    max top_low    from=$&start_rise to=$&done_fall
+meas tran bottom_low_max max bottom_low from=$&start_rise to=$&done_fall
+meas tran top_high_max    max top_high    from=$&start_rise to=$&done_fall
+meas tran bottom_high_max max bottom_high from=$&start_rise to=$&done_fall
+let plate_fwd_v = max(max(top_low_max, bottom_low_max), max(top_high_max, bottom_high_max))
+echo "plate_fwd_v = $&plate_fwd_v"
+.endc
+.end

@@ -1,0 +1,86 @@
+* ---------------------------------------------------------------------------
+* power.sp  supply power of the whole column, all cells active
+* ---------------------------------------------------------------------------
+.include ../cells/spice/beryl_column.sp
+
+* Supplies and bench references
+vdd    vdd   0 {vdd}
+vrefin vrefin 0 0.9
+rref   vrefin vref 100
+iiref  vdd   iref 16u
+riref  vdd   iref 10meg
+
+* Clock and reset, 1 ns edges through 1 kOhm
+vclk   clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk   clk_source clk 1k
+vrst   rst_source 0 pwl(0 0 120n 0 121n {vdd})
+rrst   rst_source rst_n 1k
+
+* Write lines idle
+vwwl   wwl_source 0 0
+rwwl   wwl_source wwl 1k
+
+vrange range_source 0 {range64*vdd}
+rrange range_source range 1k
+vstart start_source 0 pwl(0 0 180n 0 181n {vdd} 280n {vdd} 281n 0)
+rstart start_source start 1k
+vact_on act_on 0 {vdd}
+ract0 act_on act0 1k
+ract1 act_on act1 1k
+ract2 act_on act2 1k
+ract3 act_on act3 1k
+ract4 act_on act4 1k
+ract5 act_on act5 1k
+ract6 act_on act6 1k
+ract7 act_on act7 1k
+ract8 act_on act8 1k
+ract9 act_on act9 1k
+ract10 act_on act10 1k
+ract11 act_on act11 1k
+ract12 act_on act12 1k
+ract13 act_on act13 1k
+ract14 act_on act14 1k
+ract15 act_on act15 1k
+
+* ---------------------------------------------------------------------------
+* Sequencer through d_cosim
+* ---------------------------------------------------------------------------
+* in = {dec, start, rst_n, clk}, out = {count[7:0], done, integrate, rst_int, qrst}
+
+ato_logic [dec start rst_n clk] [dec_d start_d rst_n_d clk_d] to_logic
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+
+asequencer [dec_d start_d rst_n_d clk_d]
++ [count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
++  done_d integrate_d rst_int_d qrst_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/beryl_seq_cosim.vvp"] delay=300p
+
+ato_analog
++ [count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
++  done_d integrate_d rst_int_d qrst_d]
++ [count7 count6 count5 count4 count3 count2 count1 count0
++  done integrate rst_int qrst] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ input_load=1f t_rise=100p t_fall=100p
+
+xcol iref vref range
++ act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
++ wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
++ wbl wblb clk qrst rst_int integrate dec vdd 0 beryl_column
+vwbl  wbl_source  0 0
+rwbl  wbl_source  wbl  1k
+vwblb wblb_source 0 {vdd}
+rwblb wblb_source wblb 1k
+
+.control
+set num_threads=1
+save vdd vrefin#branch vdd#branch
+tran 2n 4.1u
+
+* Twenty clocks of INTEGRATE, from the tenth
+meas tran supply_current avg i(vdd)    from=2.05u to=4.05u
+meas tran vref_current   avg i(vrefin) from=2.05u to=4.05u
+let power_uw = -1e6 * (v(vdd)[0] * supply_current + 0.9 * vref_current)
+echo "power_uw = $&power_uw"
+.endc
+.end

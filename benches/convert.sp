@@ -16,8 +16,8 @@ rclk   clk_source clk 1k
 vrst   rst_source 0 pwl(0 0 120n 0 121n {vdd})
 rrst   rst_source rst_n 1k
 
-* Write lines idle
-vwwl   wwl_source 0 0
+* Every row written to 1 before START, WWL high from 40 to 140 ns
+vwwl   wwl_source 0 pwl(0 0 40n 0 41n {vdd} 140n {vdd} 141n 0)
 rwwl   wwl_source wwl 1k
 
 * First conversion: 16 cells in the other range, START seen at 250 ns.
@@ -50,32 +50,53 @@ ract15 act_off act15 1k
 * ---------------------------------------------------------------------------
 * Sequencer through d_cosim
 * ---------------------------------------------------------------------------
-* in = {dec, start, rst_n, clk}, out = {count[7:0], done, integrate, rst_int, qrst}
+* in = {dec, start, rst_n, clk}, out = {count[7:0], done, integrate, rst_int_n, qrst_n}
 
 ato_logic [dec start rst_n clk] [dec_d start_d rst_n_d clk_d] to_logic
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 asequencer [dec_d start_d rst_n_d clk_d]
 + [count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
-+  done_d integrate_d rst_int_d qrst_d] sequencer
++  done_d integrate_d rst_int_n_d qrst_n_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/beryl_seq_cosim.vvp"] delay=300p
 
 ato_analog
 + [count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
-+  done_d integrate_d rst_int_d qrst_d]
++  done_d integrate_d rst_int_n_d qrst_n_d]
 + [count7 count6 count5 count4 count3 count2 count1 count0
-+  done integrate rst_int qrst] to_analog
++  done integrate rst_int_n qrst_n] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1f t_rise=100p t_fall=100p
+
+xinv_rst  rst_int_n 0 0 vdd vdd rst_int sky130_fd_sc_hd__inv_2
+xinv_qrst qrst_n    0 0 vdd vdd qrst    sky130_fd_sc_hd__inv_2
 
 xcol iref vref range
 + act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
 + wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
 + wbl wblb clk qrst rst_int integrate dec vdd 0 beryl_column
-vwbl  wbl_source  0 0
+vwbl  wbl_source  0 {vdd}
 rwbl  wbl_source  wbl  1k
-vwblb wblb_source 0 {vdd}
+vwblb wblb_source 0 0
 rwblb wblb_source wblb 1k
+
+* Written state, so the operating point starts with every row at 1
+.nodeset v(xcol.xarray.xcell0.q)={vdd} v(xcol.xarray.xcell0.qb)=0
+.nodeset v(xcol.xarray.xcell1.q)={vdd} v(xcol.xarray.xcell1.qb)=0
+.nodeset v(xcol.xarray.xcell2.q)={vdd} v(xcol.xarray.xcell2.qb)=0
+.nodeset v(xcol.xarray.xcell3.q)={vdd} v(xcol.xarray.xcell3.qb)=0
+.nodeset v(xcol.xarray.xcell4.q)={vdd} v(xcol.xarray.xcell4.qb)=0
+.nodeset v(xcol.xarray.xcell5.q)={vdd} v(xcol.xarray.xcell5.qb)=0
+.nodeset v(xcol.xarray.xcell6.q)={vdd} v(xcol.xarray.xcell6.qb)=0
+.nodeset v(xcol.xarray.xcell7.q)={vdd} v(xcol.xarray.xcell7.qb)=0
+.nodeset v(xcol.xarray.xcell8.q)={vdd} v(xcol.xarray.xcell8.qb)=0
+.nodeset v(xcol.xarray.xcell9.q)={vdd} v(xcol.xarray.xcell9.qb)=0
+.nodeset v(xcol.xarray.xcell10.q)={vdd} v(xcol.xarray.xcell10.qb)=0
+.nodeset v(xcol.xarray.xcell11.q)={vdd} v(xcol.xarray.xcell11.qb)=0
+.nodeset v(xcol.xarray.xcell12.q)={vdd} v(xcol.xarray.xcell12.qb)=0
+.nodeset v(xcol.xarray.xcell13.q)={vdd} v(xcol.xarray.xcell13.qb)=0
+.nodeset v(xcol.xarray.xcell14.q)={vdd} v(xcol.xarray.xcell14.qb)=0
+.nodeset v(xcol.xarray.xcell15.q)={vdd} v(xcol.xarray.xcell15.qb)=0
 
 .control
 set num_threads=1

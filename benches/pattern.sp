@@ -7,21 +7,21 @@ pattern: write 16 rows, read each alone as a single-cell current
 * ---------------------------------------------------------------------------
 * Supplies and bias
 * ---------------------------------------------------------------------------
-Vdd     vdd    0 pwl(0 0 1u {vdd})
-Iref    vdd    iref pwl(0 0 1u 16u)
-Rref    vdd    iref 10Meg
-Vrange  rangs  0 pwl(0 0 1u {range64*vdd})
-Rrange  rangs  range 1k
+Vdd     vdd    0      pwl(0 0 1u {vdd})
+Iref    vdd    iref   pwl(0 0 1u 16u)
+Rref    vdd    iref   10Meg
+Vrange  rangs  0      pwl(0 0 1u {range64*vdd})
+Rrange  rangs  range  1k
 
-* Bitline held where the well servo pins it, 100 Ohm of source resistance
-Vrbl    rbls   0 pwl(0 0 1u {vdd-0.18})
-Rrbl    rbls   rbl 100
+* Bitline held at the well servo's level
+Vrbl    rbls   0      pwl(0 0 1u {vdd-0.18})
+Rrbl    rbls   rbl    100
 
 * ---------------------------------------------------------------------------
 * Write
 * ---------------------------------------------------------------------------
-* Every row is first written with the inverse of its bit and then with the
-* bit, so each cell must flip. Pattern from row 0: 1011 0010 1110 0101.
+* The first pass writes every row with the inverse of its bit and the second
+* with the bit, so every cell must flip. Bits from row 0: 1011 0010 1110 0101.
 Vwbl    wbls  0 pwl(
 + 0 0  1.2000u 0  1.2010u 0  1.2500u 0
 + 1.2510u {vdd}  1.3000u {vdd}  1.3010u 0  1.3500u 0
@@ -132,7 +132,7 @@ Vact15  acts15  0 pwl(0 0 11.5000u 0 11.5010u {vdd} 11.9000u {vdd} 11.9010u 0)
 Ract15  acts15  act15  1k
 
 * ---------------------------------------------------------------------------
-* Column under test
+* Column
 * ---------------------------------------------------------------------------
 Xrep iref range vrwl vfref nbias vdd 0 beryl_replica
 Xarr rbl vrwl act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
@@ -141,88 +141,116 @@ Xarr rbl vrwl act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act1
 
 .control
 set num_threads=1
-save i(vrbl) v(vdd) v(xarr.xcell0.q) v(xarr.xcell1.q) v(xarr.xcell2.q) v(xarr.xcell3.q) v(xarr.xcell4.q) v(xarr.xcell5.q) v(xarr.xcell6.q) v(xarr.xcell7.q) v(xarr.xcell8.q) v(xarr.xcell9.q) v(xarr.xcell10.q) v(xarr.xcell11.q) v(xarr.xcell12.q) v(xarr.xcell13.q) v(xarr.xcell14.q) v(xarr.xcell15.q)
-tran 2n 12.1000u
-let irbl = -i(vrbl)
-compose bits values 1 0 1 1 0 0 1 0 1 1 1 0 0 1 0 1
-meas tran istand avg irbl from=3.8u to=4u
-let iu = istand/4
-let icell = vector(16)
+save i(vrbl) v(vdd)
 let k = 0
-while k < 16
-  let t1 = 4.0e-6 + k*0.5e-6 + 0.25e-6
-  let t2 = t1 + 0.15e-6
-  meas tran irow avg irbl from=$&t1 to=$&t2
-  let icell[k] = irow - istand
+while k lt 16
+  set row = "$&k"
+  save v(xarr.xcell{$row}.q) v(xarr.xcell{$row}.qb)
+  let k = k + 1
+end
+tran 2n 12.1u
+
+* ---------------------------------------------------------------------------
+* Written bits and checkpoints
+* ---------------------------------------------------------------------------
+* States are sampled after the inverse pass, after the pattern pass and after
+* the last read. A failed find keeps the value of missing, and an average
+* outside the run returns 0, so both count as failed measures.
+compose bits        values 1 0 1 1 0 0 1 0 1 1 1 0 0 1 0 1
+compose checkpoints values 2.05e-6 3.9e-6 12.05e-6
+let missing  = 1e30
+let vsupply  = vecmax(v(vdd))
+let irbl     = -i(vrbl)
+let failed_measures = 0
+
+* Unit current from the standing ports
+let istand = missing
+meas tran istand avg irbl from=3.8e-6 to=4e-6
+let iu = istand/4
+let unit_valid = (istand gt 0) and (istand lt missing)
+if not unit_valid
+  let failed_measures = failed_measures + 1
+end
+
+* ---------------------------------------------------------------------------
+* Rows
+* ---------------------------------------------------------------------------
+let errors         = 0
+let flips          = 0
+let write_failures = 0
+let read_disturbs  = 0
+let one_min_iu     = missing
+let zero_max_iu    = -missing
+let k = 0
+while k lt 16
+  set row = "$&k"
+  let bit = bits[k]
+  let row_error = not unit_valid
+
+  * Cell state, 0.5 while unresolved
+  let diff  = v(xarr.xcell{$row}.q) - v(xarr.xcell{$row}.qb)
+  let state = 0.5*unitvec(3)
+  let j = 0
+  while j lt 3
+    let tcheck = checkpoints[j]
+    let level  = missing
+    meas tran level find diff at=$&tcheck
+    if level ge missing
+      let failed_measures = failed_measures + 1
+      let row_error = 1
+    else
+      if level gt vsupply/2
+        let state[j] = 1
+      end
+      if level lt -vsupply/2
+        let state[j] = 0
+      end
+    end
+    let j = j + 1
+  end
+  let write_failed = (state[0] ne (1 - bit)) or (state[1] ne bit)
+  let disturbed    = state[2] ne state[1]
+  let flipped      = state[2] ne bit
+  let write_failures = write_failures + write_failed
+  let read_disturbs  = read_disturbs + disturbed
+  let flips          = flips + flipped
+  let row_error = row_error or write_failed or disturbed or flipped
+
+  * Single-cell current
+  let tstart = 4.25e-6 + k*0.5e-6
+  let tstop  = tstart + 0.15e-6
+  let irow   = missing
+  meas tran irow avg irbl from=$&tstart to=$&tstop
+  let icell = missing
+  if (irow le 0) or (irow ge missing)
+    let failed_measures = failed_measures + 1
+    let row_error = 1
+  else
+    if unit_valid
+      let icell = (irow - istand)/iu
+      let read  = icell gt 0.5
+      let row_error = row_error or (read ne bit)
+      if bit
+        let one_min_iu = min(one_min_iu, icell)
+      else
+        let zero_max_iu = max(zero_max_iu, icell)
+      end
+    end
+  end
+
+  echo row $row bit $&bit states $&state cell $&icell error $&row_error
+  let errors = errors + row_error
   let k = k + 1
 end
 
-* Compare with the written bits, then check that no read flipped a cell
-let errors = 0
-let flips = 0
-let one_min = 1e9
-let zero_max = -1e9
-let tend = length(irbl) - 1
-let k = 0
-while k < 16
-  let read = icell[k] gt iu/2
-  if read ne bits[k]
-    let errors = errors + 1
-  end
-  if bits[k] = 1
-    if icell[k]/iu < one_min
-      let one_min = icell[k]/iu
-    end
-  else
-    if icell[k]/iu > zero_max
-      let zero_max = icell[k]/iu
-    end
-  end
-  let k = k + 1
-end
-let q0 = v(xarr.xcell0.q)[tend] gt v(vdd)[tend]/2
-let q1 = v(xarr.xcell1.q)[tend] gt v(vdd)[tend]/2
-let q2 = v(xarr.xcell2.q)[tend] gt v(vdd)[tend]/2
-let q3 = v(xarr.xcell3.q)[tend] gt v(vdd)[tend]/2
-let q4 = v(xarr.xcell4.q)[tend] gt v(vdd)[tend]/2
-let q5 = v(xarr.xcell5.q)[tend] gt v(vdd)[tend]/2
-let q6 = v(xarr.xcell6.q)[tend] gt v(vdd)[tend]/2
-let q7 = v(xarr.xcell7.q)[tend] gt v(vdd)[tend]/2
-let q8 = v(xarr.xcell8.q)[tend] gt v(vdd)[tend]/2
-let q9 = v(xarr.xcell9.q)[tend] gt v(vdd)[tend]/2
-let q10 = v(xarr.xcell10.q)[tend] gt v(vdd)[tend]/2
-let q11 = v(xarr.xcell11.q)[tend] gt v(vdd)[tend]/2
-let q12 = v(xarr.xcell12.q)[tend] gt v(vdd)[tend]/2
-let q13 = v(xarr.xcell13.q)[tend] gt v(vdd)[tend]/2
-let q14 = v(xarr.xcell14.q)[tend] gt v(vdd)[tend]/2
-let q15 = v(xarr.xcell15.q)[tend] gt v(vdd)[tend]/2
-let k = 0
-let q = vector(16)
-let q[0] = q0
-let q[1] = q1
-let q[2] = q2
-let q[3] = q3
-let q[4] = q4
-let q[5] = q5
-let q[6] = q6
-let q[7] = q7
-let q[8] = q8
-let q[9] = q9
-let q[10] = q10
-let q[11] = q11
-let q[12] = q12
-let q[13] = q13
-let q[14] = q14
-let q[15] = q15
-while k < 16
-  if q[k] ne bits[k]
-    let flips = flips + 1
-  end
-  let k = k + 1
-end
 let iu_ua = 1e6*iu
-let one_min_iu = one_min
-let zero_max_iu = zero_max
-print errors flips iu_ua one_min_iu zero_max_iu
+echo "errors = $&errors"
+echo "flips = $&flips"
+echo "write_failures = $&write_failures"
+echo "read_disturbs = $&read_disturbs"
+echo "failed_measures = $&failed_measures"
+echo "iu_ua = $&iu_ua"
+echo "one_min_iu = $&one_min_iu"
+echo "zero_max_iu = $&zero_max_iu"
 .endc
 .end

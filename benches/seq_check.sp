@@ -30,7 +30,7 @@ cdec   dec   0 10f
 * Sequencer
 * ---------------------------------------------------------------------------
 * d_cosim takes one input and one output vector, most significant bit first:
-* in = {dec, start, rst_n, clk}, out = {count[7:0], done, integrate, rst_int, qrst}.
+* in = {dec, start, rst_n, clk}, out = {count[7:0], done, integrate, rst_int_n, qrst_n}.
 
 ato_logic [dec start rst_n clk] [dec_d start_d rst_n_d clk_d] to_logic
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
@@ -52,8 +52,8 @@ ato_analog
 * Kit output buffers, 10 fF each
 * ---------------------------------------------------------------------------
 
-xbuffer_qrst      qrst_l      0 0 vdd vdd qrst      sky130_fd_sc_hd__buf_2
-xbuffer_rst_int   rst_int_l   0 0 vdd vdd rst_int   sky130_fd_sc_hd__buf_2
+xbuffer_qrst      qrst_l      0 0 vdd vdd qrst      sky130_fd_sc_hd__inv_2
+xbuffer_rst_int   rst_int_l   0 0 vdd vdd rst_int   sky130_fd_sc_hd__inv_2
 xbuffer_integrate integrate_l 0 0 vdd vdd integrate sky130_fd_sc_hd__buf_2
 xbuffer_done      done_l      0 0 vdd vdd done      sky130_fd_sc_hd__buf_2
 xbuffer_count0    count0_l    0 0 vdd vdd count0    sky130_fd_sc_hd__buf_2

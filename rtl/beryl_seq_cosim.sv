@@ -6,18 +6,27 @@
 // lag the analog clock edge by up to a nanosecond.
 `timescale 1ps / 1ps
 
+// d_cosim outputs are low at the operating point, before the logic has run,
+// so QRST and RST_INT leave inverted and a kit inverter in the deck restores
+// them. The analog blocks then start held in reset, as after power-up.
 module beryl_seq_cosim (
     input  wire [3:0]  in,
     output wire [11:0] out
 );
+
+    logic qrst;
+    logic rst_int;
+
+    assign out[0] = ~qrst;
+    assign out[1] = ~rst_int;
 
     beryl_seq sequencer (
         .clk       (in[0]),
         .rst_n     (in[1]),
         .start     (in[2]),
         .dec       (in[3]),
-        .qrst      (out[0]),
-        .rst_int   (out[1]),
+        .qrst      (qrst),
+        .rst_int   (rst_int),
         .integrate (out[2]),
         .done      (out[3]),
         .count     (out[11:4])

@@ -15,7 +15,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 # Build
 # ---------------------------------------------------------------------------
 
-.PHONY: all schematics netlists logic test signoff check clean
+.PHONY: all schematics netlists logic test signoff check main clean
 all: netlists logic
 
 schematics: $(SCHEMS)
@@ -46,8 +46,13 @@ test: all logic-test
 signoff: all
 	signoff run signoff/beryl.toml
 
+# Main job: the convert bench at tt, 16 uA range. Its second conversion
+# holds 11 cells and prints COUNT (count) and the code (code_lsb).
+main: all
+	signoff sim signoff/beryl.toml convert --corner tt --at range64=0 --out build/main -j 1
+
 # The test command of CI: build, unit tests, whole sign-off, open items.
 check: test
-	signoff run signoff/beryl.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/beryl.toml

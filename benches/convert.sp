@@ -16,8 +16,10 @@ rclk   clk_source clk 1k
 vrst   rst_source 0 pwl(0 0 120n 0 121n {vdd})
 rrst   rst_source rst_n 1k
 
-* Every row written to 1 before START, WWL high from 40 to 140 ns
-vwwl   wwl_source 0 pwl(0 0 40n 0 41n {vdd} 140n {vdd} 141n 0)
+* Every row written to 1 before START
+* WWL is asserted from the operating point on, because an operating point
+* leaves the latches metastable whatever a nodeset says.
+vwwl   wwl_source 0 pwl(0 {vdd} 140n {vdd} 141n 0)
 rwwl   wwl_source wwl 1k
 
 * First conversion: 16 cells in the other range, START seen at 250 ns.
@@ -80,23 +82,6 @@ rwbl  wbl_source  wbl  1k
 vwblb wblb_source 0 0
 rwblb wblb_source wblb 1k
 
-* Written state, so the operating point starts with every row at 1
-.nodeset v(xcol.xarray.xcell0.q)={vdd} v(xcol.xarray.xcell0.qb)=0
-.nodeset v(xcol.xarray.xcell1.q)={vdd} v(xcol.xarray.xcell1.qb)=0
-.nodeset v(xcol.xarray.xcell2.q)={vdd} v(xcol.xarray.xcell2.qb)=0
-.nodeset v(xcol.xarray.xcell3.q)={vdd} v(xcol.xarray.xcell3.qb)=0
-.nodeset v(xcol.xarray.xcell4.q)={vdd} v(xcol.xarray.xcell4.qb)=0
-.nodeset v(xcol.xarray.xcell5.q)={vdd} v(xcol.xarray.xcell5.qb)=0
-.nodeset v(xcol.xarray.xcell6.q)={vdd} v(xcol.xarray.xcell6.qb)=0
-.nodeset v(xcol.xarray.xcell7.q)={vdd} v(xcol.xarray.xcell7.qb)=0
-.nodeset v(xcol.xarray.xcell8.q)={vdd} v(xcol.xarray.xcell8.qb)=0
-.nodeset v(xcol.xarray.xcell9.q)={vdd} v(xcol.xarray.xcell9.qb)=0
-.nodeset v(xcol.xarray.xcell10.q)={vdd} v(xcol.xarray.xcell10.qb)=0
-.nodeset v(xcol.xarray.xcell11.q)={vdd} v(xcol.xarray.xcell11.qb)=0
-.nodeset v(xcol.xarray.xcell12.q)={vdd} v(xcol.xarray.xcell12.qb)=0
-.nodeset v(xcol.xarray.xcell13.q)={vdd} v(xcol.xarray.xcell13.qb)=0
-.nodeset v(xcol.xarray.xcell14.q)={vdd} v(xcol.xarray.xcell14.qb)=0
-.nodeset v(xcol.xarray.xcell15.q)={vdd} v(xcol.xarray.xcell15.qb)=0
 
 .control
 set num_threads=1

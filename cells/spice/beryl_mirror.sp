@@ -14,8 +14,15 @@ xinvr RANGE VSS VSS VDD VDD RANGEB sky130_fd_sc_hd__inv_1
 
 * Range switch, three units join OUT in the 16 uA range
 * With RANGE high OUTB floats up and its units stop, which costs no current.
-xmrp OUTB RANGE OUT VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L=1 keeps the off pfet's leakage into OUT small at the hot corners.
+xmrp OUTB RANGE OUT VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrn OUTB RANGEB OUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Range kick
+* A range change moves the G that the servo must find by about 60 mV, more
+* than it can slew in SETTLE. RANGEB steps G by about that much at once, down
+* for the 64 uA range, and the servo settles only the rest.
+xck G RANGEB sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1
 
 * Wire loads, estimated
 * RBL carries the n-well of the core (about 15 000 um2) and the MIM bottom plates.

@@ -130,10 +130,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 500 0 0 {name=CC model=cap_mim_m3_1 spice
 C {devices/lab_pin.sym} 2000 470 0 0 {name=l65 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 2000 530 0 0 {name=l66 sig_type=std_logic lab=DUMP}
 T {1.8 pF Miller capacitor, bottom plate on the low side} 2060 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CPK model=cap_mim_m3_1 spiceprefix=X W=30.2 L=30.2 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CPK model=cap_mim_m3_1 spiceprefix=X W=30.5 L=30.5 MF=1}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l67 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 0 730 0 0 {name=l68 sig_type=std_logic lab=BOTTOM}
-T {1.84 pF, sets 5 counts per cell at tt} 60 740 0 0 0.2 0.2 {}
+T {1.87 pF, sets 5 counts per cell at tt} 60 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 700 0 0 {name=MTN model=nfet_01v8_lvt spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 W=16 L=0.15 nf=4}
 C {devices/lab_pin.sym} 420 670 0 1 {name=l69 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l70 sig_type=std_logic lab=TOPI}

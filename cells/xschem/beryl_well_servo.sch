@@ -41,27 +41,51 @@ C {devices/lab_pin.sym} 1580 100 0 0 {name=l17 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1620 70 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 100 0 1 {name=l19 sig_type=std_logic lab=VDD}
 T {matched to M3} 1660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 100 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 W=8 L=2 nf=1}
-C {devices/lab_pin.sym} 2020 130 0 1 {name=l20 sig_type=std_logic lab=NM}
-C {devices/lab_pin.sym} 1980 100 0 0 {name=l21 sig_type=std_logic lab=DA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 100 0 0 {name=MKT model=pfet_01v8_lvt spiceprefix=X ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.0116 nrs=0.0116 W=25 L=4 nf=5}
+C {devices/lab_pin.sym} 2020 130 0 1 {name=l20 sig_type=std_logic lab=KN}
+C {devices/lab_pin.sym} 1980 100 0 0 {name=l21 sig_type=std_logic lab=SRV}
 C {devices/lab_pin.sym} 2020 70 0 1 {name=l22 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 100 0 1 {name=l23 sig_type=std_logic lab=VDD}
-T {two to one for slew on the G capacitance} 2060 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M7 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l24 sig_type=std_logic lab=NM}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l25 sig_type=std_logic lab=NM}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {pull-down mirror diode} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M8 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l28 sig_type=std_logic lab=SRV}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l29 sig_type=std_logic lab=NM}
+C {devices/lab_pin.sym} 2020 100 0 1 {name=l23 sig_type=std_logic lab=RBL}
+T {an eighth of a mirror unit, top half} 2060 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MKC model=pfet_01v8_lvt spiceprefix=X ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029 W=100 L=2 nf=20}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l24 sig_type=std_logic lab=TRK}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l25 sig_type=std_logic lab=SRV}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l26 sig_type=std_logic lab=KN}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l27 sig_type=std_logic lab=RBL}
+T {an eighth of a mirror unit, cascode half} 60 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MK1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l28 sig_type=std_logic lab=TRK}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l29 sig_type=std_logic lab=TRK}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {pull-down} 460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=M9 model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 W=8 L=2 nf=1}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l32 sig_type=std_logic lab=SRV}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l33 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l35 sig_type=std_logic lab=VDD}
-T {pull-up, two to one like M6} 860 340 0 0 0.2 0.2 {}
+T {diode, a 32nd of the bitline current} 460 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MK2 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 W=8 L=2 nf=1}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l32 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l33 sig_type=std_logic lab=TRK}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l35 sig_type=std_logic lab=VSS}
+T {four times MK1, an eighth of the bitline current into the tail} 860 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 W=8 L=2 nf=1}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l36 sig_type=std_logic lab=NM}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l37 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l39 sig_type=std_logic lab=VDD}
+T {two to one for slew on the G capacitance} 1260 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M7 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=l40 sig_type=std_logic lab=NM}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l41 sig_type=std_logic lab=NM}
+C {devices/lab_pin.sym} 1620 330 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 300 0 1 {name=l43 sig_type=std_logic lab=VSS}
+T {pull-down mirror diode} 1660 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M8 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l44 sig_type=std_logic lab=SRV}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l45 sig_type=std_logic lab=NM}
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 300 0 1 {name=l47 sig_type=std_logic lab=VSS}
+T {pull-down} 2060 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=M9 model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 W=8 L=2 nf=1}
+C {devices/lab_pin.sym} 20 530 0 1 {name=l48 sig_type=std_logic lab=SRV}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l49 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 500 0 1 {name=l51 sig_type=std_logic lab=VDD}
+T {pull-up, two to one like M6} 60 540 0 0 0.2 0.2 {}

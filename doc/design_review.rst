@@ -106,12 +106,36 @@ bench that shows it.
      - Fix
      - Covered by
    * - S1
-     - A change from the 64 uA to the 16 uA range at START puts up to 80 uA into the dump follower while V_RWL settles, which can leave C_INT high at the end of SETTLE.
-     - margin
-     - The dump amplifier is rated for the 80 uA transient and C_INT recovery, and the V_INT error at release is printed for a conversion that follows a range change at 16 cells.
-     - convert (V_INT error at release)
+     - A change from the 64 uA to the 16 uA range at START puts up to 80 uA into the dump loop while V_RWL settles, and the well servo must move G by about 60 mV inside SETTLE.
+     - limit
+     - The dump loop's sink is rated for 100 uA. A capacitor from RANGEB steps G by about the range's share of the move, so the servo settles only the rest. V_RWL, C_INT and V_F are held to SETTLE by rows of the project's own configuration, checked at 16 cells.
+     - startup (range_change_vrwl, range_change_vint), convert (release_vf)
    * - S2
      - The stability bench left out the dump loop and the V_RWL loop at 16 active rows.
      - limit
-     - Every feedback loop prints its phase margin in one bench, the dump loop at 4 and 20 uA with C_INT connected and the V_RWL loop at 0 and 16 rows.
+     - One bench prints the phase margin of every loop: the well servo at zero cells, the V_RWL loop at 0 and 16 rows, and the dump loop at 4 and 20 uA with C_INT connected. The worst sets pm_deg.
      - stability
+
+3 Changes after the review
+==========================
+
+The changes below were made during design and alter the plan. They have not
+been through a review by engineers outside the design, which the plan's
+rules ask for, so they are listed here with the benches that check them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Change
+     - Reason
+     - Checked by
+   * - Tracking tail in the well servo
+     - The loop crossover does not rise with the bitline current, so G took 3 us a time constant at 16 cells. An eighth of a mirror unit on SRV adds an eighth of the bitline current to the 2 uA tail.
+     - stability, startup
+   * - Range kick capacitor on G
+     - A range change moves the G that the servo must find by about 60 mV, which the servo cannot slew in SETTLE. An 8 pF capacitor from RANGEB steps G by about that much.
+     - startup, convert
+   * - Inverted QRST and RST_INT at the d_cosim boundary
+     - d_cosim outputs are low at the operating point, so the benches take these two outputs inverted and restore them with a kit inverter. The analog blocks then start held in reset.
+     - convert, power

@@ -8,6 +8,11 @@
 xcore RBL G SRV QRSTB OUT OUTB VDD beryl_mirror_core
 xservo RBL VFREF NBIAS SRV VDD VSS beryl_well_servo
 
+* QRST switch, n-side
+* The core's pfet switch cannot pass G below its threshold, and the slow
+* pfet corners at 1.1 V need G near 0.45 V.
+xmqn SRV QRST G VSS sky130_fd_pr__nfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Control inverters
 xinvq QRST VSS VSS VDD VDD QRSTB sky130_fd_sc_hd__inv_1
 xinvr RANGE VSS VSS VDD VDD RANGEB sky130_fd_sc_hd__inv_1

@@ -79,18 +79,18 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l31 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l33 sig_type=std_logic lab=VDD}
 T {bias diode} 860 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MT model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 W=16 L=1 nf=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MT model=pfet_01v8_lvt spiceprefix=X ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.006042 nrs=0.006042 W=48 L=1 nf=12}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l34 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l35 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l37 sig_type=std_logic lab=VDD}
-T {1 uA tail, weak inversion for 0.1 V headroom at sf_cold} 1260 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 300 0 0 {name=MU model=pfet_01v8_lvt spiceprefix=X ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 W=32 L=1 nf=8}
+T {3 uA tail, weak inversion for 0.1 V headroom at sf_cold} 1260 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 300 0 0 {name=MU model=pfet_01v8_lvt spiceprefix=X ad=18.56 as=19.72 pd=137.3 ps=145.9 nrd=0.002266 nrs=0.002266 W=128 L=1 nf=32}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l38 sig_type=std_logic lab=DUMP}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l39 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l41 sig_type=std_logic lab=VDD}
-T {2 uA keeps the sink on between resets} 1660 340 0 0 0.2 0.2 {}
+T {8 uA keeps the sink on and its gate swing small when the output collapses} 1660 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=M1 model=pfet_01v8_lvt spiceprefix=X ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 W=32 L=1 nf=8}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l42 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l43 sig_type=std_logic lab=SENSE}

@@ -6,12 +6,13 @@
 
 * Core and servo
 xcore RBL G SRV QRSTB OUT OUTB VDD beryl_mirror_core
-xservo RBL VFREF NBIAS SRV VDD VSS beryl_well_servo
+xservo RBL VFREF NBIAS SRV G VDD VSS beryl_well_servo
 
 * QRST switch, n-side
 * The core's pfet switch cannot pass G below its threshold, and the slow
-* pfet corners at 1.1 V need G near 0.45 V.
-xmqn SRV QRST G VSS sky130_fd_pr__nfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet corners at 1.1 V need G near 0.45 V. Low threshold, because its
+* source sits at G with the body at VSS.
+xmqn SRV QRST G VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Control inverters
 xinvq QRST VSS VSS VDD VDD QRSTB sky130_fd_sc_hd__inv_1
@@ -19,9 +20,10 @@ xinvr RANGE VSS VSS VDD VDD RANGEB sky130_fd_sc_hd__inv_1
 
 * Range switch, three units join OUT in the 16 uA range
 * With RANGE high OUTB floats up and its units stop, which costs no current.
-* L=1 keeps the off pfet's leakage into OUT small at the hot corners.
+* L=1 keeps the off pfet's leakage into OUT small at the hot corners. The
+* nfet has a low threshold to pass OUT up to 0.7 V at the slow corners.
 xmrp OUTB RANGE OUT VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrn OUTB RANGEB OUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrn OUTB RANGEB OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Range kick
 * A range change moves the G that the servo must find by about 60 mV, more

@@ -9,8 +9,9 @@ C {devices/iopin.sym} 0 -100 0 0 {name=p0 lab=RBL}
 C {devices/iopin.sym} 160 -100 0 0 {name=p1 lab=VFREF}
 C {devices/iopin.sym} 320 -100 0 0 {name=p2 lab=NBIAS}
 C {devices/iopin.sym} 480 -100 0 0 {name=p3 lab=SRV}
-C {devices/iopin.sym} 640 -100 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} 800 -100 0 0 {name=p5 lab=VSS}
+C {devices/iopin.sym} 640 -100 0 0 {name=p4 lab=G}
+C {devices/iopin.sym} 800 -100 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} 960 -100 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=3 nf=1}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l0 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l1 sig_type=std_logic lab=VFREF}
@@ -43,13 +44,13 @@ C {devices/lab_pin.sym} 1620 100 0 1 {name=l19 sig_type=std_logic lab=VDD}
 T {matched to M3} 1660 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 100 0 0 {name=MKT model=pfet_01v8_lvt spiceprefix=X ad=4.35 as=4.35 pd=31.74 ps=31.74 nrd=0.0116 nrs=0.0116 W=25 L=4 nf=5}
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l20 sig_type=std_logic lab=KN}
-C {devices/lab_pin.sym} 1980 100 0 0 {name=l21 sig_type=std_logic lab=SRV}
+C {devices/lab_pin.sym} 1980 100 0 0 {name=l21 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 2020 70 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 100 0 1 {name=l23 sig_type=std_logic lab=RBL}
 T {an eighth of a mirror unit, top half} 2060 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MKC model=pfet_01v8_lvt spiceprefix=X ad=14.5 as=15.95 pd=105.8 ps=116.4 nrd=0.0029 nrs=0.0029 W=100 L=2 nf=20}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l24 sig_type=std_logic lab=TRK}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l25 sig_type=std_logic lab=SRV}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l25 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l26 sig_type=std_logic lab=KN}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l27 sig_type=std_logic lab=RBL}
 T {an eighth of a mirror unit, cascode half} 60 340 0 0 0.2 0.2 {}

@@ -30,11 +30,18 @@ The zero rises with the units' gm, so the margin at zero cells stays above
 60 degrees (67.9 degrees at tt, 16 uA range) while the loop runs faster at
 16 cells. The startup bench then settles in 5.9 us at tt, 64 uA range.
 
+A range change moves G by about 60 mV, more than the servo can slew in
+SETTLE. An 8 pF capacitor from RANGEB onto G steps it by about that much at
+the edge, so the servo settles only the rest. With both changes V_F at the
+end of SETTLE after a range change with 16 cells is 0.185 V (64 to 16 uA)
+and 0.210 V (16 to 64 uA) at tt (startup runs of the schematic). A 5 pF
+capacitor left 0.147 and 0.243 V.
+
 Open
 ----
 
-V_F at the release of QRST after a step of 16 cells still leaves the window
-(0.11 and 0.26 V at tt, 64 uA range, colstep run of the column with QRST
-held). A smaller G capacitance, which needs smaller mirror units or a
-smaller C_QFG, is the remaining fix, and it trades against full-scale
-matching and input impedance.
+A step of 16 cells within one range still leaves V_F outside the window at
+the release of QRST (0.11 and 0.26 V at tt, 64 uA range, in a column run
+with QRST held and the first servo change only). A smaller G capacitance,
+which needs smaller mirror units or a smaller C_QFG, is the remaining fix,
+and it trades against full-scale matching and input impedance.

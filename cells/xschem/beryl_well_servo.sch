@@ -60,12 +60,12 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l29 sig_type=std_logic lab=TRK}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l31 sig_type=std_logic lab=VSS}
 T {diode, a 32nd of the bitline current} 460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MK2 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 W=8 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MK2 model=nfet_01v8 spiceprefix=X ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 W=10 L=2 nf=1}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l32 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l33 sig_type=std_logic lab=TRK}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l35 sig_type=std_logic lab=VSS}
-T {four times MK1, an eighth of the bitline current into the tail} 860 340 0 0 0.2 0.2 {}
+T {five times MK1, 5/32 of the bitline current into the tail} 860 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 W=8 L=2 nf=1}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l36 sig_type=std_logic lab=NM}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l37 sig_type=std_logic lab=DA}

@@ -25,7 +25,7 @@ Fix
 
 The servo tail has a second part that tracks the bitline current. A pfet
 pair of an eighth of a mirror unit, on SRV and in a well tied to RBL, feeds
-an nfet mirror that adds an eighth of the bitline current to the 2 uA tail.
+an nfet mirror that adds 5/32 of the bitline current to the 2 uA tail.
 The zero rises with the units' gm, so the margin at zero cells stays above
 60 degrees (67.9 degrees at tt, 16 uA range) while the loop runs faster at
 16 cells. The startup bench then settles in 5.9 us at tt, 64 uA range.

@@ -58,6 +58,7 @@ xmqn    srv     qrst_b g 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 a
 xinvr   range_b 0 0 vdd vdd rangebar sky130_fd_sc_hd__inv_1
 xmrp    outb range_b  iout_m vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrn    outb rangebar iout_m 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xck     g       rangebar sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1
 cwell   rbl     0 2p
 cgate   g       0 50f
 csrv    srv     0 20f

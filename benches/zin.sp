@@ -32,10 +32,14 @@ xdut rbl out vfref nbias qrst range vdd 0 beryl_mirror
 set num_threads=1
 tran 10n 25u
 let vin = v(rbl)
-let vsin = vin * sin(2 * pi * 100k * (time - 3u))
-let vcos = vin * cos(2 * pi * 100k * (time - 3u))
 meas tran first  avg vin from=5u to=15u
 meas tran second avg vin from=15u to=25u
+
+* The mean comes off first, because the bitline's 1 V of DC times the sine
+* does not average to zero exactly on the uneven time points.
+let vac  = vin - (first + second) / 2
+let vsin = vac * sin(2 * pi * 100k * (time - 3u))
+let vcos = vac * cos(2 * pi * 100k * (time - 3u))
 meas tran in_phase   avg vsin from=5u to=25u
 meas tran quadrature avg vcos from=5u to=25u
 let zin_ohm = 2 * sqrt(in_phase^2 + quadrature^2) / 0.5u

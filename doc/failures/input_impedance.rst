@@ -8,8 +8,13 @@ Bitline input impedance
 The zin bench measures the bitline input impedance at 100 kHz with QRST
 open, 64 uA range and 16 cells. The specification's limit is 1 kOhm. Three
 values of C_QFG were tried at tt: 10.8 pF, 30 pF and 19 pF, and none met the
-limit. The last whole-column run at tt gave 1844 Ohm with C_QFG of 19 pF and
-the 8 pF range kick capacitor on G (zin run of the schematic).
+limit. Those three figures came from the first form of the bench, which
+multiplied the whole bitline voltage by the test sine. Its 1 V of DC leaked
+into the result on the uneven time points, by up to a factor of two. The
+bench now takes the mean off first, and the pp amplitude of the bitline
+agrees with it. With C_QFG of 19 pF, the 8 pF range kick capacitor and the
+tracking servo, the zin run of the schematic gives 1642 Ohm at tt and
+1912 Ohm at fs_hot.
 
 Cause
 -----
@@ -19,9 +24,11 @@ of k gm + gmb, where k is the share of the G capacitance that goes to RBL.
 At 20 uA a unit the units run at an inversion coefficient of about 4, so
 most of their gate capacitance goes to the channel and not to the well. The
 top device of each self-cascode is in triode with its channel near VDD, and
-the cascode half's gate-source capacitance ends on that same node, so more
-than 100 pF of G goes to AC ground against 19 pF of C_QFG. The measured
-impedance puts k near 0.1.
+the cascode half's gate-source capacitance ends on that same node, so by a
+hand estimate from the gate areas more than 100 pF of G goes to AC ground
+against 19 pF of C_QFG. With the units' gm
+near 1.3 mS at 80 uA and gmb near a third of it, both estimated by hand,
+the measured impedance puts k near 0.2.
 
 Fix
 ---

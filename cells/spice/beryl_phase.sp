@@ -15,11 +15,14 @@ xpt      DEC CLKN INTEGRATE VSS VSS VDD VDD PT sky130_fd_sc_hd__and3_1
 * delay line
 * PT1 sets the break-before-make gap of the top plate. PT2 trails PT1 long
 * enough for the top plate to reach V_INT before the bottom plate falls.
-xd1      PT  VSS VSS VDD VDD PT1 sky130_fd_sc_hd__dlygate4sd3_1
-xd2      PT1 VSS VSS VDD VDD PD1 sky130_fd_sc_hd__dlygate4sd3_1
-xd3      PD1 VSS VSS VDD VDD PD2 sky130_fd_sc_hd__dlygate4sd3_1
-xd4      PD2 VSS VSS VDD VDD PT2 sky130_fd_sc_hd__dlygate4sd3_1
-xd5      PT2 VSS VSS VDD VDD PT3 sky130_fd_sc_hd__dlygate4sd3_1
+* Short and medium delay gates, because five long ones take most of the
+* 50 ns half clock at 1.1 V and 0 C, and the bottom plate then falls after
+* the top plate has left V_INT.
+xd1      PT  VSS VSS VDD VDD PT1 sky130_fd_sc_hd__dlygate4sd1_1
+xd2      PT1 VSS VSS VDD VDD PD1 sky130_fd_sc_hd__dlygate4sd2_1
+xd3      PD1 VSS VSS VDD VDD PD2 sky130_fd_sc_hd__dlygate4sd2_1
+xd4      PD2 VSS VSS VDD VDD PT2 sky130_fd_sc_hd__dlygate4sd2_1
+xd5      PT2 VSS VSS VDD VDD PT3 sky130_fd_sc_hd__dlygate4sd1_1
 
 * top plate
 xtopi    PT  PT1 VSS VSS VDD VDD TOPI  sky130_fd_sc_hd__and2_1

@@ -146,18 +146,18 @@ C {devices/lab_pin.sym} 780 700 0 0 {name=l74 sig_type=std_logic lab=TOPIB}
 C {devices/lab_pin.sym} 820 670 0 1 {name=l75 sig_type=std_logic lab=V_INT}
 C {devices/lab_pin.sym} 820 700 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {transfer above 0.5 V} 860 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MTV model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MTV model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1220 670 0 1 {name=l77 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l78 sig_type=std_logic lab=TOPV}
 C {devices/lab_pin.sym} 1220 730 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 700 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {top plate precharge} 1260 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=MBV model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=0.15 nf=1}
+T {top plate precharge, back at VSS before the bottom plate is let go} 1260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=MBV model=nfet_01v8 spiceprefix=X ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 W=6 L=0.15 nf=1}
 C {devices/lab_pin.sym} 1620 670 0 1 {name=l81 sig_type=std_logic lab=BOTTOM}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l82 sig_type=std_logic lab=BOTV}
 C {devices/lab_pin.sym} 1620 730 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 700 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {weaker than the top switch} 1660 740 0 0 0.2 0.2 {}
+T {holds the bottom plate at VSS while the top plate returns} 1660 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 700 0 0 {name=MBR model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 W=8 L=0.35 nf=2}
 C {devices/lab_pin.sym} 2020 730 0 1 {name=l85 sig_type=std_logic lab=BOTTOM}
 C {devices/lab_pin.sym} 1980 700 0 0 {name=l86 sig_type=std_logic lab=BOTRB}

@@ -26,9 +26,9 @@ most of their gate capacitance goes to the channel and not to the well. The
 top device of each self-cascode is in triode with its channel near VDD, and
 the cascode half's gate-source capacitance ends on that same node, so by a
 hand estimate from the gate areas more than 100 pF of G goes to AC ground
-against 19 pF of C_QFG. With the units' gm
-near 1.3 mS at 80 uA and gmb near a third of it, both estimated by hand,
-the measured impedance puts k near 0.2.
+against 19 pF of C_QFG. With the units' gm near 1.3 mS at 80 uA and gmb
+near a third of it, both estimated by hand, the measured impedance puts k
+near 0.2.
 
 Fix
 ---

@@ -40,8 +40,12 @@ capacitor left 0.147 and 0.243 V.
 Open
 ----
 
-A step of 16 cells within one range still leaves V_F outside the window at
-the release of QRST (0.11 and 0.26 V at tt, 64 uA range, in a column run
-with QRST held and the first servo change only). A smaller G capacitance,
-which needs smaller mirror units or a smaller C_QFG, is the remaining fix,
-and it trades against full-scale matching and input impedance.
+In the CI run of commit 7374339 (schematic), V_F at the release of QRST in
+the convert bench is 0.181 V and 0.182 V at tt, but 0.118 to 0.132 V at the
+other four corners after the change from the 64 to the 16 uA range. The
+kick is sized at tt, and the servo settles the rest too slowly elsewhere.
+A step of 16 cells within one range also leaves V_F outside the window (0.11
+and 0.26 V at tt, 64 uA range, in a column run with QRST held and the first
+servo change only). A smaller G capacitance, which needs smaller mirror
+units or a smaller C_QFG, is the remaining fix, and it trades against
+full-scale matching and input impedance.

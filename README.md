@@ -42,7 +42,7 @@ SPICE in `cells/spice`.
 
 With k active cells and the four standing ports, the integrator current is
 (k + 4) x 1 uA in both ranges, COUNT is nominally 5 (k + 4), and the code
-in LSB is COUNT / 5 - 4.
+in LSB is COUNT / 5 - 4. The blocks and their sources are listed below.
 
 | Block | Source | Function |
 |---|---|---|
@@ -59,7 +59,40 @@ in LSB is COUNT / 5 - 4.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from one run of the project's test command on a
+clean clone of commit 7374339 (`.ci/run`, which runs `signoff run
+signoff/beryl.toml` whole). All of them are simulations of the schematic
+netlists with junction areas and estimated wire loads, since no block is
+drawn yet. The tt columns give the typical corner (1.2 V, 27 C) in each
+range, and the last column the worst case over the five corners of the
+specification (tt, ss_cold, ff_hot, sf_cold and fs_hot).
+
+| Row | Limit | tt, 16 uA | tt, 64 uA | Worst over corners | Status |
+|---|---|---|---|---|---|
+| INL (sweep) | 0.5 LSB | 0.013 LSB | 0.025 LSB | 0.154 LSB, ss_cold, 16 uA | met |
+| Largest forward bias (sweep) | 0.3 V | 0.198 V | 0.210 V | 0.228 V, sf_cold, 64 uA | met |
+| Input impedance at 100 kHz (zin) | 1 kOhm | | 1642 Ohm | 1912 Ohm, fs_hot | open |
+| Full-scale error, 10 mismatch samples (fullscale) | 2 % | 0.63 to 1.57 % | 0.38 to 1.54 % | -2.55 %, ss_cold, 16 uA | open |
+| Output current change over 0.4 V at 1.1 V (outz) | 0.5 % | | 0.77 % | 0.81 %, sf_cold | open |
+| Input-referred noise, estimated from .noise (noise) | 0.1 LSB | 0.0008 LSB | | 0.0010 LSB, fs_hot | met |
+| Misread rows of the written pattern (pattern) | 0 | 0 | | 0 | met |
+| Phase margin of every loop (stability) | 60 deg | 66.6 deg | 74.8 deg | 66.6 deg, tt, 16 uA | met |
+| Settling after power-up and a range change (startup) | 10 us | 3.2 us | 5.2 us | 9.96 us, sf_cold, 64 uA | met |
+| Clocks from START to DONE (convert) | 140 | 138 | 138 | 138 | met |
+| Code of 11 cells at tt (convert) | 10.5 to 11.5 LSB | 10.8 LSB | 11.2 LSB | | met |
+| Code of 11 cells at every corner (convert) | 9 to 13 LSB | 10.8 LSB | 11.2 LSB | 8.8 LSB at ss_cold, 13.2 LSB at ff_hot | open |
+| Power, 16 cells (power) | 250 uW | | 237.8 uW | | met |
+| V_RWL within 1 % after a range change (startup) | 0.8 us | 0.67 us | 0.95 us | 1.13 us, fs_hot, 64 uA | open |
+| C_INT error after a range change (startup) | 10 mV | 7.5 mV | 0.3 mV | 7.5 mV, tt, 16 uA | met |
+| V_F at the release of QRST (convert) | 0.15 to 0.21 V | 0.181 V | 0.182 V | 0.118 V, sf_cold, 16 uA | open |
+
+The last three rows belong to the project's own configuration and hold the
+settling rules of the plan after a change of range. The model, the logic
+bench and the logic's flow are not built yet, so their rows are open and
+not measured. The stretch row for INL at a 1.0 V supply is missed at
+ss_cold and sf_cold in the 16 uA range (worst 1.57 LSB), and the tighter
+INL goal of 0.25 LSB is met. Each open row stands in `signoff/pending` with
+its figure and reason.
 
 ## 3 Use
 
@@ -77,7 +110,8 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 listed in `signoff/pending`, which is the list of unmet figures and of the
 parts not built yet.
 
-LAST_RUN
+The last whole run of `.ci/run` on a clean clone took 11.4 minutes on
+8 cores, and ended SIGNOFF OPEN.
 
 ## 4 Documents
 

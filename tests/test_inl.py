@@ -3,19 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+# support puts the project root on the path, so it comes first
+from support import CASES, assert_failed, run_module
+from beryl import InputError, inl
 
-from beryl import InputError, inl  # noqa: E402
-
-CASES  = ROOT / "tests" / "cases"
 UNIT   = 1e-6
 OFFSET = 4e-6
 CELLS  = np.arange(17)
@@ -33,8 +28,7 @@ def write(path, rows):
 
 
 def command(*arguments, environment=None):
-    return subprocess.run([sys.executable, "-m", "beryl.inl", *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, env=environment)
+    return run_module("beryl.inl", *arguments, environment=environment)
 
 
 # ---------------------------------------------------------------------------
@@ -148,19 +142,14 @@ def test_bad_file_fails(tmp_path, name):
     with pytest.raises(InputError):
         inl.read_sweep(path)
     done = command(path)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert "error" in done.stderr
+    assert_failed(done, "error")
 
 
 def test_missing_file_fails(tmp_path):
     done = command(tmp_path / "absent.txt")
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert "cannot read" in done.stderr
+    assert_failed(done, "cannot read")
 
 
 def test_zero_nominal_span_fails():
     done = command(CASES / "inl_bow.txt", "--fullscale", "--span", "0")
-    assert done.returncode != 0
-    assert done.stdout == ""
+    assert_failed(done)

@@ -4,19 +4,14 @@
 
 import math
 import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+# support puts the project root on the path, so it comes first
+from support import CASES, assert_failed, run_module
+from beryl import InputError, noise
 
-from beryl import InputError, noise  # noqa: E402
-
-CASES     = ROOT / "tests" / "cases"
 WINDOW    = 12.8e-6
 FREQUENCY = np.logspace(0, 9, 91)
 
@@ -32,8 +27,7 @@ def write(path, *columns):
 
 
 def command(*arguments, environment=None):
-    return subprocess.run([sys.executable, "-m", "beryl.noise", *map(str, arguments)], cwd=ROOT,
-                          capture_output=True, text=True, env=environment)
+    return run_module("beryl.noise", *arguments, environment=environment)
 
 
 def figure(done):
@@ -147,21 +141,16 @@ def test_bad_file_fails(tmp_path, name):
     with pytest.raises(InputError):
         noise.read_density(path)
     done = command(path)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert "error" in done.stderr
+    assert_failed(done, "error")
 
 
 def test_missing_file_fails(tmp_path):
     done = command(tmp_path / "absent.txt")
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert "cannot read" in done.stderr
+    assert_failed(done, "cannot read")
 
 
 @pytest.mark.parametrize("arguments", [["--trace", "2"], ["--lsb", "0"], ["--window", "-1e-6"], ["--extra", "-1e-10"]])
 def test_bad_option_fails(tmp_path, arguments):
     path = write(tmp_path / "density.txt", FREQUENCY, np.full_like(FREQUENCY, 2e-12))
     done = command(path, *arguments)
-    assert done.returncode != 0
-    assert done.stdout == ""
+    assert_failed(done)

@@ -14,13 +14,14 @@ of the schematic). The 64 uA range stays inside at every corner.
 Cause
 -----
 
-Two parts add up. The first is a ratio error that changes with current:
-with G settled for 8 us, ss_cold reads 3.2 % high at zero cells and 0.4 %
-low at 16 cells, so the difference is 1.3 % low. The input units run with
-only V_F across them, against 0.6 V on the output units, and the self-
-cascode does not remove the difference. The second part is the settling of
-V_F in the 0.8 us SETTLE after the 0 to 16 cell step, which moves the cold
-corners by a further 0.8 % (see the note on well servo settling).
+Two parts add up. The first is a ratio error that changes with current: in a
+copy of the bench with 8 us of SETTLE, ss_cold reads 3.2 % high at zero
+cells and 0.4 % low at 16 cells, so the difference is 1.3 % low. The input
+units run with only V_F across them, against 0.6 V on the output units, and
+the self-cascode does not remove the difference. The second part is the
+settling of V_F in the 0.8 us SETTLE after the 0 to 16 cell step, which
+moves the cold corners by a further 0.8 % (see the note on well servo
+settling).
 
 Fix
 ---

@@ -5,8 +5,9 @@
 Packet phases at the slow corners
 =================================
 
-At sf_cold (1.1 V, 0 C) the convert bench read a COUNT of 126 in both
-ranges, and V_INT climbed to 1.08 V. At tt the same deck read 74 and 76.
+At sf_cold (1.1 V, 0 C) the convert runs of the schematic read a COUNT of
+126 in both ranges, and V_INT climbed to 1.08 V. At tt the same deck read 74
+and 76.
 
 Cause
 -----

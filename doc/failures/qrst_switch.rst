@@ -5,9 +5,9 @@
 QRST switch at low G
 ====================
 
-At sf_cold and ss_cold (1.1 V, 0 C) the startup bench saw G settle in 13
-to 17 us and V_F of 0.34 to 0.51 V at the end of SETTLE after a range
-change. The servo output sat at 10 mV while G stayed near 0.5 V.
+At sf_cold and ss_cold (1.1 V, 0 C) the startup runs of the schematic saw G
+settle in 13 to 17 us and V_F of 0.34 to 0.51 V at the end of SETTLE after a
+range change. The servo output sat at 10 mV while G stayed near 0.5 V.
 
 Cause
 -----

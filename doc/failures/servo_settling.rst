@@ -5,10 +5,11 @@
 Well servo settling
 ===================
 
-The startup bench measured 10.6 us for G to settle after the supply ramp at
-tt in the 64 uA range with 16 cells (limit 10 us). After a range change with
-16 cells, V_F at the end of SETTLE was 0.07 V (64 to 16 uA) and 0.32 V (16 to
-64 uA), outside the 0.15 to 0.21 V window at the release of QRST.
+The startup bench on the schematic measured 10.6 us for G to settle after
+the supply ramp at tt in the 64 uA range with 16 cells (limit 10 us). After
+a range change with 16 cells, V_F at the end of SETTLE was 0.07 V (64 to 16
+uA) and 0.32 V (16 to 64 uA), outside the 0.15 to 0.21 V window at the
+release of QRST.
 
 Cause
 -----

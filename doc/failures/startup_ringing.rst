@@ -5,9 +5,9 @@
 Ringing of the output-current ammeter
 =====================================
 
-The startup bench reported that I_INT never settled after a range change.
-Its current alternated between 17.1 and 23.8 uA from one time point to the
-next, with a correct mean of 20.4 uA.
+The startup bench on the schematic (tt, 64 to 16 uA) reported that I_INT
+never settled after a range change. Its current alternated between 17.1 and
+23.8 uA from one time point to the next, with a correct mean of 20.4 uA.
 
 Cause
 -----

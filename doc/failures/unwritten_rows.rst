@@ -5,8 +5,8 @@
 Conversion with unwritten rows
 ==============================
 
-The first whole-column runs of the convert bench read a COUNT of 21 at tt,
-16 uA range, where about 75 is expected.
+The first whole-column runs of the convert bench on the schematic read a
+COUNT of 21 at tt, 16 uA range, where about 75 is expected.
 
 Cause
 -----

@@ -60,8 +60,8 @@ in LSB is COUNT / 5 - 4. The blocks and their sources are listed below.
 ## 2 Results
 
 Every figure below comes from one run of the project's test command on a
-clean clone of commit 7374339 (`.ci/run`, which runs `signoff run
-signoff/beryl.toml` whole). All of them are simulations of the schematic
+clean clone of commit aee2dfe (`.ci/run`, which runs `signoff run
+signoff/beryl.toml` whole). A run on commit 7374339 gave the same figures. All of them are simulations of the schematic
 netlists with junction areas and estimated wire loads, since no block is
 drawn yet. The tt columns give the typical corner (1.2 V, 27 C) in each
 range, and the last column the worst case over the five corners of the
@@ -110,8 +110,8 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 listed in `signoff/pending`, which is the list of unmet figures and of the
 parts not built yet.
 
-The last whole run of `.ci/run` on a clean clone took 11.4 minutes on
-8 cores, and ended SIGNOFF OPEN.
+The last whole run of `.ci/run` on a clean clone with an empty HOME took
+12.2 minutes on 8 cores, and ended SIGNOFF OPEN.
 
 ## 4 Documents
 

@@ -2,14 +2,15 @@ pattern: write 16 rows, read each alone as a single-cell current
 * ---------------------------------------------------------------------------
 * pattern.sp  memory write and row-by-row read-back
 * ---------------------------------------------------------------------------
+.include iref_source.inc
 .include ../cells/spice/beryl_array.sp
 
 * ---------------------------------------------------------------------------
 * Supplies and bias
 * ---------------------------------------------------------------------------
 Vdd     vdd    0      pwl(0 0 1u {vdd})
-Iref    vdd    iref   pwl(0 0 1u 16u)
-Rref    vdd    iref   10Meg
+Iref    iref_gate 0 pwl(0 0 1u 16u)
+Xiref   iref iref_gate vdd iref_source
 Vrange  rangs  0      pwl(0 0 1u {range64*vdd})
 Rrange  rangs  range  1k
 

@@ -1,14 +1,15 @@
 * ---------------------------------------------------------------------------
 * power.sp  supply power of the whole column, all cells active
 * ---------------------------------------------------------------------------
+.include iref_source.inc
 .include ../cells/spice/beryl_column.sp
 
 * Supplies and bench references
 vdd    vdd   0 {vdd}
 vrefin vrefin 0 0.9
 rref   vrefin vref 100
-iiref  vdd   iref 16u
-riref  vdd   iref 10meg
+iiref  iref_gate 0 16u
+xiref  iref iref_gate vdd iref_source
 
 * Clock and reset, 1 ns edges through 1 kOhm
 vclk   clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)

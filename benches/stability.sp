@@ -2,6 +2,7 @@ stability: loop gain of the well, V_RWL and dump loops
 * ---------------------------------------------------------------------------
 * stability.sp  loop gain of every feedback loop of the column
 * ---------------------------------------------------------------------------
+.include iref_source.inc
 .include ../cells/spice/beryl_array.sp
 .include ../cells/spice/beryl_phase.sp
 
@@ -9,8 +10,8 @@ stability: loop gain of the well, V_RWL and dump loops
 * Supplies and bench sources
 * ---------------------------------------------------------------------------
 vdd     vdd     0 {vdd}
-iiref   vdd     iref 16u
-riref   vdd     iref 10meg
+iiref  iref_gate 0 16u
+xiref  iref iref_gate vdd iref_source
 vvref   vref_s  0 0.9
 rvref   vref_s  vref 100
 

@@ -2,6 +2,7 @@ startup: supply ramp with reset held, then a range change
 * ---------------------------------------------------------------------------
 * startup.sp  bias and mirror settling after power-up and RANGE
 * ---------------------------------------------------------------------------
+.include iref_source.inc
 .include ../cells/spice/beryl_array.sp
 .include ../cells/spice/beryl_mirror.sp
 .include ../cells/spice/beryl_backend.sp
@@ -20,8 +21,8 @@ startup: supply ramp with reset held, then a range change
 vdd    vdd      0 pwl(0 0 {tramp} {vdd})
 vrefin vrefin   0 pwl(0 0 {tramp} 0.9)
 rref   vrefin   vref 100
-iiref  vdd      iref pwl(0 0 {tramp} 16u)
-riref  vdd      iref 10meg
+iiref  iref_gate 0 pwl(0 0 {tramp} 16u)
+xiref  iref iref_gate vdd iref_source
 
 * ---------------------------------------------------------------------------
 * Sequencer levels, reset held

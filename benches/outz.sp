@@ -1,40 +1,64 @@
 * ---------------------------------------------------------------------------
 * outz.sp  mirrored current over the integrator window
 * ---------------------------------------------------------------------------
-.include ../cells/spice/beryl_mirror.sp
+.include frontend.inc
 
-.param iu = {range64 ? 4u : 1u}
+* Zero cells until 2 us, then 16 cells with QRST asserted for SETTLE, then
+* QRST open while V_INT steps through the window.
+.param tstep   = 2u
+.param tsettle = 0.8u
 
-* Supplies and references
-vdd   vdd   0 {vdd}
-vfref vfref 0 {vdd-0.18}
-ibias vdd   nbias 2u
-xnb   nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Control, QRST released after 2 us
+* Supplies and control, 1 ns edges through 1 kOhm
+vdd    vdd     0 {vdd}
 vrange rangein 0 {range64*vdd}
 rrange rangein range 1k
-vqrst  qrstin  0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+vqrst  qrstin  0 pwl(0 {vdd} {tstep+tsettle} {vdd} {tstep+tsettle+1n} 0)
 rqrst  qrstin  qrst 1k
 
-* Sixteen cells and the standing ports
-icells rbl 0 {20*iu}
-rcells rbl 0 10meg
-ccells rbl 0 0.2p
+* Activations, every row together
+vact   act_s   0 pwl(0 0 {tstep+10n} 0 {tstep+11n} {vdd})
+ract0  act_s act0  1k
+ract1  act_s act1  1k
+ract2  act_s act2  1k
+ract3  act_s act3  1k
+ract4  act_s act4  1k
+ract5  act_s act5  1k
+ract6  act_s act6  1k
+ract7  act_s act7  1k
+ract8  act_s act8  1k
+ract9  act_s act9  1k
+ract10 act_s act10 1k
+ract11 act_s act11 1k
+ract12 act_s act12 1k
+ract13 act_s act13 1k
+ract14 act_s act14 1k
+ract15 act_s act15 1k
 
-* Integrator node stepped 0.3, 0.5, 0.7 V through 1 kOhm, 1 us a step
-vint  vintin 0 pwl(0 0.5 2.5u 0.5 2.51u 0.3 3.5u 0.3 3.51u 0.5 4.5u 0.5 4.51u 0.7 5.5u 0.7)
-rint  vintin out 1k
-
-xdut rbl out vfref nbias qrst range vdd 0 beryl_mirror
+* Integrator node stepped 0.5, 0.3, 0.5, 0.7 V through 100 Ohm, 1 us a step
+vint  vintin 0 pwl(0 0.5 3.5u 0.5 3.51u 0.3 4.5u 0.3 4.51u 0.5 5.5u 0.5 5.51u 0.7 6.5u 0.7)
+rint  vintin out 100
 
 .control
 set num_threads=1
-tran 2n 5.5u
+save vdd rbl out vint#branch
+tran 2n 6.5u 0 10n
+
+meas tran rbl_release find v(rbl) at=2.8u
+let vf_release_v = v(vdd)[0] - rbl_release
+echo "vf_release_v = $&vf_release_v"
+
 let iout = i(vint)
-meas tran i_low  avg iout from=3.2u to=3.5u
-meas tran i_mid  avg iout from=4.2u to=4.5u
-meas tran i_high avg iout from=5.2u to=5.5u
+meas tran i_low  avg iout from=4.2u to=4.5u
+meas tran i_mid  avg iout from=5.2u to=5.5u
+meas tran i_high avg iout from=6.2u to=6.5u
+meas tran rbl_read avg v(rbl) from=4.2u to=6.5u
+meas tran vint_low  avg v(out) from=4.2u to=4.5u
+meas tran vint_high avg v(out) from=6.2u to=6.5u
+let vf_read_v = v(vdd)[0] - rbl_read
+echo "vf_read_v = $&vf_read_v"
+echo "vint_read_v = $&vint_low"
+echo "vint_read_v = $&vint_high"
+
 let span = abs(i_low - i_high)
 let iout_change_pct = 100 * span / i_mid
 echo "iout_change_pct = $&iout_change_pct"

@@ -1,53 +1,109 @@
 * ---------------------------------------------------------------------------
 * sweep.sp  mirrored current against active cells, staircase
 * ---------------------------------------------------------------------------
-.include ../cells/spice/beryl_mirror.sp
+.include frontend.inc
 
-.param iu     = {range64 ? 4u : 1u}
-.param tstep  = 2u
+* Period k starts with QRST asserted for SETTLE and the activations changed
+* 10 ns later, then reads the integrator current with QRST open. Periods 0 to
+* 16 hold k cells, period 17 drops to zero cells and period 18 returns to 16.
+.param tinit   = 2u
+.param tstep   = 2u
 .param tsettle = 0.8u
+.param tlead   = 10n
+.func  tk(k) {tinit + k*tstep + tlead}
 
-* Supplies and references
-vdd   vdd   0 {vdd}
-vfref vfref 0 {vdd-0.18}
-ibias vdd   nbias 2u
-xnb   nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Control, 1 ns edges through 1 kOhm
+* Supplies and control, 1 ns edges through 1 kOhm
+vdd    vdd     0 {vdd}
 vrange rangein 0 {range64*vdd}
 rrange rangein range 1k
-vqrst  qrstin  0 pulse({vdd} 0 {tsettle} 1n 1n {tstep-tsettle-2n} {tstep})
+vqrst  qrstin  0 pulse({vdd} 0 {tinit+tsettle} 1n 1n {tstep-tsettle-2n} {tstep})
 rqrst  qrstin  qrst 1k
 
-* Bitline cells, stepped k = 0 to 16 on top of the four standing ports
-bcells rbl 0 i = {iu} * (4 + min(16, floor(time / tstep)))
-rcells rbl 0 10meg
-ccells rbl 0 0.2p
+* Activations
+vact0  act0_s  0 pwl(0 0 {tk(1)} 0 {tk(1)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract0  act0_s  act0 1k
+vact1  act1_s  0 pwl(0 0 {tk(2)} 0 {tk(2)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract1  act1_s  act1 1k
+vact2  act2_s  0 pwl(0 0 {tk(3)} 0 {tk(3)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract2  act2_s  act2 1k
+vact3  act3_s  0 pwl(0 0 {tk(4)} 0 {tk(4)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract3  act3_s  act3 1k
+vact4  act4_s  0 pwl(0 0 {tk(5)} 0 {tk(5)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract4  act4_s  act4 1k
+vact5  act5_s  0 pwl(0 0 {tk(6)} 0 {tk(6)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract5  act5_s  act5 1k
+vact6  act6_s  0 pwl(0 0 {tk(7)} 0 {tk(7)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract6  act6_s  act6 1k
+vact7  act7_s  0 pwl(0 0 {tk(8)} 0 {tk(8)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract7  act7_s  act7 1k
+vact8  act8_s  0 pwl(0 0 {tk(9)} 0 {tk(9)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract8  act8_s  act8 1k
+vact9  act9_s  0 pwl(0 0 {tk(10)} 0 {tk(10)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract9  act9_s  act9 1k
+vact10 act10_s 0 pwl(0 0 {tk(11)} 0 {tk(11)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract10 act10_s act10 1k
+vact11 act11_s 0 pwl(0 0 {tk(12)} 0 {tk(12)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract11 act11_s act11 1k
+vact12 act12_s 0 pwl(0 0 {tk(13)} 0 {tk(13)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract12 act12_s act12 1k
+vact13 act13_s 0 pwl(0 0 {tk(14)} 0 {tk(14)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract13 act13_s act13 1k
+vact14 act14_s 0 pwl(0 0 {tk(15)} 0 {tk(15)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract14 act14_s act14 1k
+vact15 act15_s 0 pwl(0 0 {tk(16)} 0 {tk(16)+1n} {vdd} {tk(17)} {vdd} {tk(17)+1n} 0 {tk(18)} 0 {tk(18)+1n} {vdd})
+ract15 act15_s act15 1k
 
 * Integrator node held mid-window
 vint out 0 0.5
 
-xdut rbl out vfref nbias qrst range vdd 0 beryl_mirror
-
 .control
 set num_threads=1
-tran 5n 34u
-let iout = i(vint)
+save vdd rbl out iref vint#branch xmirror.outb v.xiref.vpin#branch
+tran 5n 40u 0 10n
+
+let tinit   = 2u
+let tstep   = 2u
+let tsettle = 0.8u
+let iout    = i(vint)
+
+* Forward bias of the well junctions, from the first step on
 let vfwd = v(vdd) - v(rbl)
-meas tran vf_max max vfwd from=0.1u
-let vfb = v(xdut.outb) - v(rbl)
-meas tran vfb_max max vfb from=0.1u
+meas tran vf_max max vfwd from=$&tinit
+let vfb = v(xmirror.outb) - v(rbl)
+meas tran vfb_max max vfb from=$&tinit
 let vfwd_v = max(vf_max, vfb_max)
 echo "vfwd_v = $&vfwd_v"
 
-let k = 0
+* Readings
 echo "* k current" > sweep_current.txt
-while k <= 16
-  let t1 = k*2u + 1.2u
-  let t2 = k*2u + 1.9u
+let period = 0
+while period <= 18
+  let t_release = tinit + period*tstep + tsettle
+  let t1 = tinit + period*tstep + 1.2u
+  let t2 = tinit + period*tstep + 1.9u
   meas tran icell avg iout from=$&t1 to=$&t2
-  echo "$&k $&icell" >> sweep_current.txt
-  let k = k + 1
+  meas tran rbl_release find v(rbl) at=$&t_release
+  meas tran vint_read avg v(out) from=$&t1 to=$&t2
+  let vf_release_v = v(vdd)[0] - rbl_release
+  echo "vf_release_v = $&vf_release_v"
+  echo "vint_read_v = $&vint_read"
+  if period <= 16
+    echo "$&period $&icell" >> sweep_current.txt
+  end
+  if period = 17
+    let i_zero_after_full = icell
+  end
+  if period = 18
+    let i_full_after_zero = icell
+  end
+  let period = period + 1
 end
+
+* Full scale of the two large steps, against the current that enters IREF
+meas tran iref_in avg i(v.xiref.vpin) from=$&tinit to=40u
+let step_fs_error_pct = 100 * ((i_full_after_zero - i_zero_after_full) / iref_in - 1)
+let iref_ua = iref_in * 1e6
+echo "iref_ua = $&iref_ua"
+echo "step_fs_error_pct = $&step_fs_error_pct"
 .endc
 .end

@@ -1,39 +1,65 @@
 * ---------------------------------------------------------------------------
 * zin.sp  bitline input impedance of the mirror, QRST open
 * ---------------------------------------------------------------------------
-.include ../cells/spice/beryl_mirror.sp
+.include frontend.inc
 
-.param iu = {range64 ? 4u : 1u}
+* Zero cells until 2 us, then 16 cells with QRST asserted for SETTLE, then a
+* 100 kHz test current of 0.5 uA on top of the array's current with QRST open.
+.param tstep   = 2u
+.param tsettle = 0.8u
+.param tsine   = 3u
 
-* Supplies and references
-vdd   vdd   0 {vdd}
-vfref vfref 0 {vdd-0.18}
-ibias vdd   nbias 2u
-xnb   nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Control, QRST released after 2 us
+* Supplies and control, 1 ns edges through 1 kOhm
+vdd    vdd     0 {vdd}
 vrange rangein 0 {range64*vdd}
 rrange rangein range 1k
-vqrst  qrstin  0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+vqrst  qrstin  0 pwl(0 {vdd} {tstep+tsettle} {vdd} {tstep+tsettle+1n} 0)
 rqrst  qrstin  qrst 1k
 
-* Sixteen cells and the standing ports, with a 100 kHz test current of 0.5 uA
+* Activations, every row together
+vact   act_s   0 pwl(0 0 {tstep+10n} 0 {tstep+11n} {vdd})
+ract0  act_s act0  1k
+ract1  act_s act1  1k
+ract2  act_s act2  1k
+ract3  act_s act3  1k
+ract4  act_s act4  1k
+ract5  act_s act5  1k
+ract6  act_s act6  1k
+ract7  act_s act7  1k
+ract8  act_s act8  1k
+ract9  act_s act9  1k
+ract10 act_s act10 1k
+ract11 act_s act11 1k
+ract12 act_s act12 1k
+ract13 act_s act13 1k
+ract14 act_s act14 1k
+ract15 act_s act15 1k
+
+* Test current
 * The test runs in a transient because G floats once QRST opens, and an
 * operating point with it open finds G wherever the gate leakage leaves it.
-icells rbl 0 sin({20*iu} 0.5u 100k 3u)
-rcells rbl 0 10meg
-ccells rbl 0 0.2p
+itest  rbl 0 sin(0 0.5u 100k {tsine})
 
+* Integrator node held mid-window
 vint out 0 0.5
-
-xdut rbl out vfref nbias qrst range vdd 0 beryl_mirror
 
 .control
 set num_threads=1
-tran 10n 25u
+save vdd rbl out
+tran 10n 25u 0 20n
+
+let t_release = 2.8u
+meas tran rbl_release find v(rbl) at=$&t_release
+let vf_release_v = v(vdd)[0] - rbl_release
+echo "vf_release_v = $&vf_release_v"
+
 let vin = v(rbl)
 meas tran first  avg vin from=5u to=15u
 meas tran second avg vin from=15u to=25u
+let vf_read_v = v(vdd)[0] - (first + second) / 2
+meas tran vint_read_v avg v(out) from=5u to=25u
+echo "vf_read_v = $&vf_read_v"
+echo "vint_read_v = $&vint_read_v"
 
 * The mean comes off first, because the bitline's 1 V of DC times the sine
 * does not average to zero exactly on the uneven time points.

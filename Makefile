@@ -47,9 +47,11 @@ signoff: all
 	signoff run signoff/beryl.toml
 
 # Main job: the convert bench at tt, 16 uA range. Its second conversion
-# holds 11 cells and prints COUNT (count) and the code (code_lsb).
+# holds 11 cells, and the last line sums it up.
 main: all
+	rm -rf build/main
 	signoff sim signoff/beryl.toml convert --corner tt --at range64=0 --out build/main -j 1
+	$(PYTHON) -m beryl.summary build/main/spec/convert/tt_range64_0.0/run.log --corner tt --range64 0 --cells 11
 
 # The test command of CI: build, unit tests, whole sign-off, open items.
 check: test

@@ -83,7 +83,12 @@ while period <= 4
 end
 
 * Full scale against the current that enters IREF
-meas tran iref_in avg i(v.xiref.vpin) from=$&tinit to=12u
+* IREF is read in periods 1 and 2, where RANGE has stood still for a period,
+* so a slow replica after a range change shows as an error and not as a
+* smaller reference.
+let t1 = tinit + tstep + 1.2u
+let t2 = tinit + 2*tstep + 1.9u
+meas tran iref_in avg i(v.xiref.vpin) from=$&t1 to=$&t2
 let same_range   = 100 * ((current[1] - current[2]) / iref_in - 1)
 let range_change = 100 * ((current[4] - current[0]) / iref_in - 1)
 let fs_error_pct = same_range

@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# summary.py  one-line result of the main conversion
+# ---------------------------------------------------------------------------
+
+import argparse
+import re
+
+from beryl import InputError, input_path, run
+
+UNIT_UA = {0: 16, 1: 64}
+FIGURE  = re.compile(r"^\s*(count|code_lsb)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(name):
+    """COUNT and the code in LSB from the echo lines of a convert run log, each printed once."""
+    path = input_path(name)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror or error}") from None
+
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        key, value = match.groups()
+        if key in found:
+            raise InputError(f"{path}:{number}: {key} printed twice")
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise InputError(f"{path}:{number}: {key} is not a number: {value!r}") from None
+
+    for key in ("count", "code_lsb"):
+        if key not in found:
+            raise InputError(f"{path}: no line '{key} = ...'")
+    count = found["count"]
+    if count != round(count) or not 0 <= count <= 255:
+        raise InputError(f"{path}: count = {count:g} is not an 8-bit whole number")
+    return int(count), found["code_lsb"]
+
+
+def line(count, code, corner, range64, cells):
+    nominal = 5 * (cells + 4)
+    return (f"main: COUNT {count} (nominal {nominal}), code {code:.2f} LSB (nominal {cells}), "
+            f"corner {corner}, range {UNIT_UA[range64]} uA, {cells} active cells")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Print the main conversion's result on one line.")
+    parser.add_argument("log", help="run.log of the convert bench")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--range64", type=int, choices=sorted(UNIT_UA), required=True)
+    parser.add_argument("--cells", type=int, required=True)
+    arguments = parser.parse_args()
+    count, code = read_figures(arguments.log)
+    print(line(count, code, arguments.corner, arguments.range64, arguments.cells))
+
+
+if __name__ == "__main__":
+    run(main, "summary")

@@ -15,8 +15,8 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 # Build
 # ---------------------------------------------------------------------------
 
-.PHONY: all schematics netlists logic test signoff check main clean
-all: netlists logic
+.PHONY: all schematics netlists layout images logic test signoff check main clean
+all: netlists layout logic
 
 schematics: $(SCHEMS)
 netlists: $(NETLISTS)
@@ -30,6 +30,20 @@ build/netlist/%.spice: cells/xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# The mirror core is drawn by a Magic script, which also writes the GDS.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/beryl_mirror_core.gds
+
+build/layout/beryl_mirror_core.gds: layout/beryl_mirror_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	@test -s $@
+
+# The committed picture of the core, written from the GDS
+images: build/layout/beryl_mirror_core.gds
+	$${PYTHON_EXE:-python3} tools/layout_png.py $< doc/img/beryl_mirror_core.png
 
 -include rtl/logic.mk
 

@@ -38,6 +38,7 @@ layout: build/layout/beryl_mirror_core.gds
 
 build/layout/beryl_mirror_core.gds: layout/beryl_mirror_core.tcl
 	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $(@D)/*.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	@test -s $@
 

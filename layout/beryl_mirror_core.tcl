@@ -100,6 +100,35 @@ proc device {name model l nf cx cy} {
                 [expr {$cx - $w / 2}] [expr {$cx + $w / 2}] $first $last]
 }
 
+# N-tap strip on metal1
+proc tapstrip {x1 x2 y} {
+    rect nsd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect li $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.5}]} {
+        rect nsc $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+    }
+    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.4} {set x [expr {$x + 0.5}]} {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+}
+
+# Cap footprints, kept clear of via2
+proc capx {i} {
+    global RIGHT CAPS
+    return [expr {$RIGHT * ($i + 0.5) / $CAPS - 14.2}]
+}
+proc under_cap {x y} {
+    global CAPS CAPY
+    for {set i 0} {$i < $CAPS} {incr i} {
+        set left [capx $i]
+        if {$x > $left - 1.5 && $x < $left + 31.5 && $y > $CAPY - 1.5 && $y < $CAPY + 30.0} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Dummy fingers at a row end: every terminal on one metal1 plate.
 proc dummy {name l cx cy} {
     global FINGER
@@ -125,6 +154,9 @@ set PITCHX [expr {$WT + $CHANNEL}]
 set X0     [expr {$WD + 1.0 + $CHANNEL}]
 set ROWS   [llength $GRID]
 set TOP    [expr {$ROWS * $ROW}]
+set RIGHT  [expr {$X0 + 4 * $PITCHX + $WD + 1.0}]
+set CAPS   4
+set CAPY   [expr {$TOP - $MIM - 6.0}]
 
 proc track {channel net} {
     global X0 PITCHX CHANNEL TRACK TRACKW
@@ -184,6 +216,20 @@ for {set row 0} {$row < $ROWS} {incr row} {
         }
     }
 
+    # Well taps, so no diffusion is more than 15 um from one
+    foreach column [list 0 1 2 3] {
+        set left [expr {$X0 + $column * $PITCHX}]
+        foreach y [list [expr {($ty + $cy) / 2}] [expr {$cy - $DEVH / 2 - $GAP / 2}]] {
+            tapstrip [expr {$left + 0.5}] [expr {$left + $WT - 0.5}] $y
+            for {set x [expr {$left + 3.0}]} {$x < $left + $WT - 2.0} {set x [expr {$x + 10.0}]} {
+                if {![under_cap $x $y]} {
+                    via1 $x $y
+                    via2 $x $y
+                }
+            }
+        }
+    }
+
     # Dummies at both ends of the top-device and cascode-device rows
     set right [expr {$X0 + 4 * $PITCHX}]
     foreach {y l} [list $ty $LT $cy $LC] {
@@ -200,7 +246,6 @@ for {set row 0} {$row < $ROWS} {incr row} {
         }
     }
 }
-set RIGHT [expr {$X0 + 4 * $PITCHX + $WD + 1.0}]
 
 # ---------------------------------------------------------------------------
 # Channel tracks and buses below the array
@@ -224,43 +269,13 @@ for {set channel 0} {$channel <= 4} {incr channel} {
 # bottom plates are part of it, so every RBL drain needs only a via2.
 
 set TAPY [expr {$TOP + 0.6}]
-rect nwell 0 -0.7 $RIGHT [expr {$TAPY + 1.0}]
-rect m3 0.5 0 [expr {$RIGHT - 0.5}] [expr {$TAPY + 0.8}]
-
-proc tapstrip {x1 x2 y} {
-    rect nsd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect li $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.5}]} {
-        rect nsc $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
-    }
-    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.4} {set x [expr {$x + 0.5}]} {
-        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    }
-}
+rect nwell 0 -1.1 $RIGHT [expr {$TAPY + 1.0}]
+rect m3 0.5 -0.9 [expr {$RIGHT - 0.5}] [expr {$TAPY + 0.8}]
 
 tapstrip 1.0 [expr {$RIGHT - 1.0}] $TAPY
 for {set x 3.0} {$x < $RIGHT - 3.0} {set x [expr {$x + 10.0}]} {
     via1 $x $TAPY
     via2 $x $TAPY
-}
-
-# Cap footprints, kept clear of via2
-set CAPS 4
-set CAPY [expr {$TOP - $MIM - 6.0}]
-proc capx {i} {
-    global RIGHT CAPS
-    return [expr {$RIGHT * ($i + 0.5) / $CAPS - 14.2}]
-}
-proc under_cap {x y} {
-    global CAPS CAPY
-    for {set i 0} {$i < $CAPS} {incr i} {
-        set left [capx $i]
-        if {$x > $left - 1.5 && $x < $left + 31.5 && $y > $CAPY - 1.5 && $y < $CAPY + 30.0} {
-            return 1
-        }
-    }
-    return 0
 }
 
 foreach bar $rbl_bars {
@@ -422,7 +437,7 @@ proc pin {name layer x y} {
 }
 
 pin RBL   metal3 2.0 [expr {$TOP - 2.0}]
-pin G     metal1 [expr {$GX + 0.5}] [dict get $BUS G]
+pin G     metal1 [expr {$GX - 1.5}] [dict get $BUS G]
 pin SRV   metal1 [expr {($rs + $qs) / 2}] $SRVY
 pin QRSTB metal1 [expr {$QRSTX + 0.2}] $qgate
 pin CB    metal1 [expr {$casright + 1.25}] [expr {$CASY}]

@@ -68,6 +68,21 @@ main: all
 	signoff sim signoff/beryl.toml convert --corner tt --at range64=0 --out build/main -j 1
 	$(PYTHON) -m beryl.summary build/main/spec/convert/tt_range64_0.0/run.log --corner tt --range64 0 --cells 11
 
+# ---------------------------------------------------------------------------
+# Design checks of single blocks, outside CI
+# ---------------------------------------------------------------------------
+# seq-check       beryl_seq through d_cosim and kit buffers: 138 clocks from
+#                 START to DONE and a count of 100 from a scripted DEC
+# backend-check   the back end alone converts a 15 uA bench current: count,
+#                 packet charge, C_INT at the release and the V_INT peak
+# dump-loop       phase margin of the dump loop at 4 and 20 uA
+
+CHECKS := seq-check backend-check dump-loop
+.PHONY: $(CHECKS)
+
+$(CHECKS): all
+	signoff sim benches/checks.toml $(subst -,_,$@) --corner tt --out build/checks/$@ -j 1
+
 # The test command of CI: build, unit tests, whole sign-off, open items.
 check: test
 	@echo "Open items (signoff/pending):"

@@ -52,17 +52,18 @@ xreplica iref range_b vrwl vfref nbias vdd 0 beryl_replica
 * Mirror, as beryl_mirror
 * The servo's RBL input is its own node, so the well loop can be cut at the
 * gate of the servo input pair.
-xcore   rbl g srv qrstbar iout_m outb vdd beryl_mirror_core
-xservo  rbl_servo vfref nbias srv g vdd 0 beryl_well_servo
+xcore   rbl g srv qrstbar cb iout_m outb vdd beryl_mirror_core
+xservo  rbl_servo vfref nbias srv g cb vdd 0 beryl_well_servo
 xinvq   qrst_b  0 0 vdd vdd qrstbar sky130_fd_sc_hd__inv_1
 xmqn    srv     qrst_b g 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinvr   range_b 0 0 vdd vdd rangebar sky130_fd_sc_hd__inv_1
 xmrp    outb range_b  iout_m vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrn    outb rangebar iout_m 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xck     g       rangebar sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1
+xck     g       rangebar sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1
 cwell   rbl     0 2p
 cgate   g       0 50f
 csrv    srv     0 20f
+ccb     cb      0 30f
 coutb   outb    0 40f
 cout    iout_m  0 50f
 

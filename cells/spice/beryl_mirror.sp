@@ -5,8 +5,8 @@
 .subckt beryl_mirror RBL OUT VFREF NBIAS QRST RANGE VDD VSS
 
 * Core and servo
-xcore RBL G SRV QRSTB OUT OUTB VDD beryl_mirror_core
-xservo RBL VFREF NBIAS SRV G VDD VSS beryl_well_servo
+xcore RBL G SRV QRSTB CB OUT OUTB VDD beryl_mirror_core
+xservo RBL VFREF NBIAS SRV G CB VDD VSS beryl_well_servo
 
 * QRST switch, n-side
 * The core's pfet switch cannot pass G below its threshold, and the slow
@@ -26,16 +26,17 @@ xmrp OUTB RANGE OUT VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16
 xmrn OUTB RANGEB OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Range kick
-* A range change moves the G that the servo must find by about 60 mV, more
+* A range change moves the G that the servo must find by about 75 mV, more
 * than it can slew in SETTLE. RANGEB steps G by about that much at once, down
 * for the 64 uA range, and the servo settles only the rest.
-xck G RANGEB sky130_fd_pr__cap_mim_m3_1 W=63 L=63 MF=1
+xck G RANGEB sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1
 
 * Wire loads, estimated
-* RBL carries the n-well of the core (about 15 000 um2) and the MIM bottom plates.
+* RBL carries the n-well of the core (about 18 000 um2) and the MIM bottom plates.
 cwell  RBL  VSS 2p
 cgate  G    VSS 50f
 csrv   SRV  VSS 20f
+ccb    CB   VSS 30f
 coutb  OUTB VSS 40f
 cout   OUT  VSS 50f
 

@@ -13,13 +13,13 @@ C {devices/iopin.sym} 640 -100 0 0 {name=p4 lab=G}
 C {devices/iopin.sym} 800 -100 0 0 {name=p5 lab=CB}
 C {devices/iopin.sym} 960 -100 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} 1120 -100 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=3 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 W=8 L=2 nf=1}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l0 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l1 sig_type=std_logic lab=VFREF}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l2 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l3 sig_type=std_logic lab=VSS}
-T {moderate gm keeps the crossover below the RHP zero of the G to RBL path} 60 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M2 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=3 nf=1}
+T {wide enough to leave the tracking tail 0.3 V at 16 cells, 1.1 V} 60 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M2 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 W=8 L=2 nf=1}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l4 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l5 sig_type=std_logic lab=RBL}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l6 sig_type=std_logic lab=TAIL}

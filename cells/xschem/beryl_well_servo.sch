@@ -31,13 +31,13 @@ C {devices/lab_pin.sym} 780 100 0 0 {name=l9 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {2 uA from the replica bias} 860 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=M3 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=2 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=M3 model=pfet_01v8_lvt spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 W=16 L=2 nf=1}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l12 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l13 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 1220 70 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l15 sig_type=std_logic lab=VDD}
 T {low threshold: a standard pfet needs about 1 V of V_SG here} 1260 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=M4 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=2 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=M4 model=pfet_01v8_lvt spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 W=16 L=2 nf=1}
 C {devices/lab_pin.sym} 1620 130 0 1 {name=l16 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l17 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1620 70 0 1 {name=l18 sig_type=std_logic lab=VDD}
@@ -91,12 +91,12 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l49 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l50 sig_type=std_logic lab=UN}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l51 sig_type=std_logic lab=RBL}
 T {as MKC} 60 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 W=8 L=2 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 500 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 W=16 L=2 nf=1}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l52 sig_type=std_logic lab=NM}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l53 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 500 0 1 {name=l55 sig_type=std_logic lab=VDD}
-T {two to one for slew on the G capacitance} 460 540 0 0 0.2 0.2 {}
+T {one to one; a higher ratio costs phase margin at zero cells} 460 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M7 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
 C {devices/lab_pin.sym} 820 470 0 1 {name=l56 sig_type=std_logic lab=NM}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l57 sig_type=std_logic lab=NM}
@@ -109,9 +109,9 @@ C {devices/lab_pin.sym} 1180 500 0 0 {name=l61 sig_type=std_logic lab=NM}
 C {devices/lab_pin.sym} 1220 530 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 500 0 1 {name=l63 sig_type=std_logic lab=VSS}
 T {pull-down} 1260 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 500 0 0 {name=M9 model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 W=8 L=2 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 500 0 0 {name=M9 model=pfet_01v8_lvt spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 W=16 L=2 nf=1}
 C {devices/lab_pin.sym} 1620 530 0 1 {name=l64 sig_type=std_logic lab=SRV}
 C {devices/lab_pin.sym} 1580 500 0 0 {name=l65 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1620 470 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 500 0 1 {name=l67 sig_type=std_logic lab=VDD}
-T {pull-up, two to one like M6} 1660 540 0 0 0.2 0.2 {}
+T {pull-up, one to one like M6; wide to reach G near VDD at fs_hot} 1660 540 0 0 0.2 0.2 {}

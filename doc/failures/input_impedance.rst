@@ -33,8 +33,10 @@ near 0.2.
 Fix
 ---
 
-None yet. The plan's coupling assumes units in weak inversion, where the
-gate capacitance goes mostly to the well. That needs about four times the
-W/L of the present units at the same area, which in turn needs a new
-self-cascode ratio, and it changes full-scale matching, output resistance
-and the G capacitance that sets the servo speed. The row stays open.
+The second cut runs its units at an inversion coefficient of about 0.7 at
+20 uA (low-threshold self-cascode, 64 fingers of 10 um, L = 1.6 and 0.8 um),
+so most of their gate charge ends on the well. The zin runs of the schematic
+give 754 to 987 Ohm at tt, ss_cold, ff_hot and sf_cold. At fs_hot the bench
+reads 1642 Ohm while RBL drifts by 1.6 mV across its window, and the same
+mirror on an ideal bitline source gives 949 Ohm, so that corner stays open
+(design note: QFG mirror core, output cascodes and servo).

@@ -23,6 +23,8 @@ V_F (0.18 V) of drain voltage, which rules out a smaller ratio for them.
 Fix
 ---
 
-None yet. The output units can take a longer cascode half or a lower W/L
-ratio than the input units, at the cost of matching between the two kinds
-of unit and of more G capacitance. The row stays open.
+Each output branch now reaches OUT through a plain cascode pfet (L = 2 um)
+in its own well, with its gate one replica V_SG below RBL. The outz runs of
+the schematic give 0.02 to 0.19 % over the five corners. A cascode of
+L = 0.5 um gave 1.0 to 1.5 %, because a unit at V_SD = 0.18 V has only about
+90 kOhm at 20 uA.

@@ -1,0 +1,142 @@
+.. ---------------------------------------------------------------------------
+.. mirror_sizing.rst  hand sizing of the QFG mirror core and its cascodes
+.. ---------------------------------------------------------------------------
+
+==========================================
+QFG mirror core, output cascodes and servo
+==========================================
+
+1 Design
+========
+
+Every mirror unit is a low-threshold self-cascode (pfet_01v8_lvt) with its
+gate on the QFG node G and its body on RBL. The top half (L = 1.6 um) and the
+cascode half (L = 0.8 um) have the same 64 fingers of 10 um, so the
+self-cascode ratio is 2 and each unit can be drawn as one row of stacked
+gates. Four units form the input with drain and body on RBL. The centre
+output unit (A) serves both ranges, and three more (B) join it in the
+16 uA range. Each output branch reaches OUT through a plain cascode pfet in
+its own n-well, tied to its source. The cascode gate CB is made by a
+replica of those cascodes (MCR in the well servo) with its source on RBL and
+an eighth of a unit's current, so the drains of the output units sit at the
+input units' drain at every current, supply and corner. A slice of an eighth
+of a unit (MCU) returns to RBL the current that MCR takes out of it.
+
+The table below lists the devices of the core and of the servo parts that
+sit in the RBL well.
+
+========== ============== ======= ====== ===== ============================
+Device     Kind           W (um)  L (um) nf    Role
+========== ============== ======= ====== ===== ============================
+MI0..3 T   pfet_01v8_lvt  640     1.6    64    input units, top half
+MI0..3 C   pfet_01v8_lvt  640     0.8    64    input units, cascode half
+MA0 T, C   pfet_01v8_lvt  640     1.6/0.8 64   centre output unit
+MB0..2 T,C pfet_01v8_lvt  640     1.6/0.8 64   16 uA range output units
+MCA        pfet_01v8_lvt  240     2      24    cascode of A, well on NA
+MCB        pfet_01v8_lvt  720     2      72    cascode of B, well on NB
+CC0..3     cap_mim_m3_1   28      28     1     C_QFG, 6.4 pF in all
+MR         pfet_01v8      0.42    8      1     cutoff pfet
+MQ         pfet_01v8_lvt  1       0.35   1     QRST switch, pfet side
+MKT, MKC   pfet_01v8_lvt  80      1.6/0.8 8    servo tracking unit (servo)
+MCUT, MCUC pfet_01v8_lvt  80      1.6/0.8 8    RBL return slice (servo)
+MCR        pfet_01v8_lvt  30      2      3     cascode bias replica (servo)
+========== ============== ======= ====== ===== ============================
+
+2 Hand sizing
+=============
+
+The kit figures in this section come from operating points of a single unit
+at tt with V_F = 0.18 V and the drain on RBL (a scratch deck of the
+schematic devices, not a project bench).
+
+2.1 Inversion coefficient
+-------------------------
+
+At 20 uA a unit has gm/I = 16.0 /V at tt and 14.4 /V at fs_hot, against
+about 23.7 /V in weak inversion (0.2 uA). With gm/I falling as
+2 / (1 + sqrt(1 + 4 IC)) of its weak-inversion value, the composite
+inversion coefficient is about 0.7 at tt and 0.65 at 70 C. The body factor
+n = 1 + gmb/gm is 1.34.
+
+2.2 Gate capacitance and coupling
+---------------------------------
+
+A unit carries 3.5 pF of gate capacitance at 1 uA and 4.0 pF at 20 uA, of
+which most ends on the well. The units, the two eighth-unit slices, C_QFG
+(6.4 pF) and the range kick capacitor (2.6 pF, to RANGEB) put 38 to 42 pF
+on G, under the 50 pF budget. The input impedance with G floating is
+1 / (4 (gmb + k gm)). At 80 uA and tt (gm 0.32 mS, gmb 0.11 mS a unit) the
+zin run gives 844 Ohm, which puts the coupling k near 0.6. Standard-threshold
+units were tried and give k near 0.25 (section 4).
+
+2.3 Output resistance
+---------------------
+
+A unit at V_SD = 0.18 V has only about 90 kOhm at 20 uA, because the cascode
+half sits near the edge of saturation. The cascode pfet at L = 2 um
+multiplies that by about 100. The outz run at tt gives 0.18 % over the
+window at 18.8 uA, an output resistance of about 12 MOhm. At L = 0.5 um the
+cascode gained only 17 and the change was 1.0 to 1.5 %.
+
+2.4 Drain matching
+------------------
+
+MCR runs at the current density of MCA and MCB, with its body on its source
+like theirs, so V(NA) and V(NB) follow RBL. In a scratch deck of one output
+branch at 1.1 V, NA stays within 3.5 mV of RBL from V_INT = 0.3 V to 0.7 V at
+tt, ss_cold and fs_hot. With the unit's r_o I of about 1.8 V, 3.5 mV is a
+ratio error under 0.2 %.
+
+2.5 Ratio matching
+------------------
+
+With A_VT = 5.856 mV um and 1536 um2 of gate, one unit has sigma(V_T) of
+0.106 mV and, at gm/I = 16 /V, a current sigma of 0.17 %. The ratio sigma is
+0.19 % in the 64 uA range (one unit against four) and 0.12 % in the 16 uA
+range, inside the 0.33 % budget. The return slice and its nfet add an error
+of an eighth of a unit's current times their own mismatch (about 3 %), so
+under 0.1 % of the ratio.
+
+2.6 Area
+--------
+
+The eight units hold 12 288 um2 of gate. With a finger pitch of about 3.3 um
+(both gates, an uncontacted gap and one contacted diffusion) a unit is about
+2 100 um2, so the array is about 17 000 um2 before dummies. The cascodes add
+1 920 um2 of gate in two wells. C_QFG and the kick capacitor sit above the
+units. The estimate is close to the 20 000 um2 budget, and the drawn core
+decides it.
+
+3 Results
+=========
+
+Every figure below is from the schematic, run with `signoff sim` on the
+benches of the project after the change that drives them from the array and
+the replica.
+
+===================== ===================== ============ ==================
+Row                   Run                   Figure       Limit
+===================== ===================== ============ ==================
+input_impedance       zin, tt, 64 uA        844 Ohm      1 kOhm
+input_impedance       zin, ss_cold, 64 uA   765 Ohm      1 kOhm
+input_impedance       zin, ff_hot, 64 uA    987 Ohm      1 kOhm
+input_impedance       zin, sf_cold, 64 uA   754 Ohm      1 kOhm
+input_impedance       zin, fs_hot, 64 uA    1642 Ohm     1 kOhm
+output_window         outz, 5 corners       0.02 to 0.19 % 0.5 %
+stability             stability, 5 corners  69.3 to 77.9 deg 60 deg
+===================== ===================== ============ ==================
+
+At fs_hot the zin run sees RBL drift by 1.6 mV between the two halves of its
+window, and the quadrature term is as large as the in-phase term. The same
+mirror driven by an ideal bitline source (the earlier form of the bench)
+gives 949 Ohm there.
+
+4 Limits of the low-threshold unit
+==================================
+
+At fs_hot a unit needs only 12 mV of V_SG at 1 uA with V_F = 0.18 V, so the
+servo must hold G within about 20 mV of VDD at zero cells in the 16 uA range.
+Its output stage cannot reach that, and V_F settles at 0.115 V there
+(stability run, fs_hot). A standard-threshold unit moves G to 0.07 to 0.63 V
+over the corners, but its gate charge goes mostly to the channel and the zin
+run at tt gives 1368 Ohm. See the failure note on the well servo's reach.

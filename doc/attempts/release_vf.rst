@@ -38,7 +38,8 @@ servo was not kept.
 ``signoff sim signoff/beryl.toml convert --corner tt --at range64=R -j 1``
 ``signoff sim signoff/beryl.toml fullscale --corner tt --at range64=R --samples 0 -j 1``
 
-release_vf 0.179 V (16 uA range) and 0.143 V (64 uA range) at tt.
+release_vf 0.179 V (16 uA range) and 0.143 V (64 uA range) at tt, 0.177 V
+and 0.130 V at sf_cold.
 vf_step_release_v 0.117 to 0.213 V (16 uA range) and 0.094 to 0.179 V
 (64 uA range) at tt. The stability rows hold 69.3 to 77.9 deg.
 

@@ -25,22 +25,22 @@ of a unit (MCU) returns to RBL the current that MCR takes out of it.
 The table below lists the devices of the core and of the servo parts that
 sit in the RBL well.
 
-========== ============== ======= ====== ===== ============================
-Device     Kind           W (um)  L (um) nf    Role
-========== ============== ======= ====== ===== ============================
-MI0..3 T   pfet_01v8_lvt  640     1.6    64    input units, top half
-MI0..3 C   pfet_01v8_lvt  640     0.8    64    input units, cascode half
-MA0 T, C   pfet_01v8_lvt  640     1.6/0.8 64   centre output unit
-MB0..2 T,C pfet_01v8_lvt  640     1.6/0.8 64   16 uA range output units
-MCA        pfet_01v8_lvt  240     2      24    cascode of A, well on NA
-MCB        pfet_01v8_lvt  720     2      72    cascode of B, well on NB
-CC0..3     cap_mim_m3_1   28      28     1     C_QFG, 6.4 pF in all
-MR         pfet_01v8      0.42    8      1     cutoff pfet
-MQ         pfet_01v8_lvt  1       0.35   1     QRST switch, pfet side
-MKT, MKC   pfet_01v8_lvt  80      1.6/0.8 8    servo tracking unit (servo)
-MCUT, MCUC pfet_01v8_lvt  80      1.6/0.8 8    RBL return slice (servo)
-MCR        pfet_01v8_lvt  30      2      3     cascode bias replica (servo)
-========== ============== ======= ====== ===== ============================
+=========== ============= ====== ======== == ============================
+Device      Kind          W (um) L (um)   nf Role
+=========== ============= ====== ======== == ============================
+MI0..3 T    pfet_01v8_lvt 640    1.6      64 input units, top half
+MI0..3 C    pfet_01v8_lvt 640    0.8      64 input units, cascode half
+MA0 T, C    pfet_01v8_lvt 640    1.6, 0.8 64 centre output unit
+MB0..2 T, C pfet_01v8_lvt 640    1.6, 0.8 64 16 uA range output units
+MCA         pfet_01v8_lvt 240    2        24 cascode of A, well on NA
+MCB         pfet_01v8_lvt 720    2        72 cascode of B, well on NB
+CC0..3      cap_mim_m3_1  28     28       1  C_QFG, 6.4 pF in all
+MR          pfet_01v8     0.42   8        1  cutoff pfet
+MQ          pfet_01v8_lvt 1      0.35     1  QRST switch, pfet side
+MKT, MKC    pfet_01v8_lvt 80     1.6, 0.8 8  servo tracking unit (servo)
+MCUT, MCUC  pfet_01v8_lvt 80     1.6, 0.8 8  RBL return slice (servo)
+MCR         pfet_01v8_lvt 30     2        3  cascode bias replica (servo)
+=========== ============= ====== ======== == ============================
 
 2 Hand sizing
 =============
@@ -62,9 +62,9 @@ n = 1 + gmb/gm is 1.34.
 ---------------------------------
 
 A unit carries 3.5 pF of gate capacitance at 1 uA and 4.0 pF at 20 uA, of
-which most ends on the well. The units, the two eighth-unit slices, C_QFG
-(6.4 pF) and the range kick capacitor (2.6 pF, to RANGEB) put 38 to 42 pF
-on G, under the 50 pF budget. The input impedance with G floating is
+which most ends on the well. Added by hand, the units, the two eighth-unit
+slices, C_QFG (6.4 pF) and the range kick capacitor (2.6 pF, to RANGEB) put
+38 to 42 pF on G, under the 50 pF budget. The input impedance with G floating is
 1 / (4 (gmb + k gm)). At 80 uA and tt (gm 0.32 mS, gmb 0.11 mS a unit) the
 zin run gives 844 Ohm, which puts the coupling k near 0.6. Standard-threshold
 units were tried and give k near 0.25 (section 4).
@@ -114,17 +114,25 @@ Every figure below is from the schematic, run with `signoff sim` on the
 benches of the project after the change that drives them from the array and
 the replica.
 
-===================== ===================== ============ ==================
-Row                   Run                   Figure       Limit
-===================== ===================== ============ ==================
-input_impedance       zin, tt, 64 uA        844 Ohm      1 kOhm
-input_impedance       zin, ss_cold, 64 uA   765 Ohm      1 kOhm
-input_impedance       zin, ff_hot, 64 uA    987 Ohm      1 kOhm
-input_impedance       zin, sf_cold, 64 uA   754 Ohm      1 kOhm
-input_impedance       zin, fs_hot, 64 uA    1642 Ohm     1 kOhm
-output_window         outz, 5 corners       0.02 to 0.19 % 0.5 %
-stability             stability, 5 corners  69.3 to 77.9 deg 60 deg
-===================== ===================== ============ ==================
+=============== ================================ ================ ==============
+Row             Run                              Figure           Limit
+=============== ================================ ================ ==============
+input_impedance zin, tt, 64 uA                   844 Ohm          1 kOhm
+input_impedance zin, ss_cold, 64 uA              765 Ohm          1 kOhm
+input_impedance zin, ff_hot, 64 uA               987 Ohm          1 kOhm
+input_impedance zin, sf_cold, 64 uA              754 Ohm          1 kOhm
+input_impedance zin, fs_hot, 64 uA               1642 Ohm         1 kOhm
+output_window   outz, five corners, 64 uA, 1.1 V 0.02 to 0.19 %   0.5 %
+stability       stability, five corners, 16 uA   69.3 to 77.9 deg 60 deg
+stability       stability, tt, 64 uA             75.7 deg         60 deg
+release_vf      convert, tt, 16 uA               0.179 V          0.15 to 0.21 V
+release_vf      convert, tt, 64 uA               0.143 V          0.15 to 0.21 V
+release_vf      convert, sf_cold, 16 uA          0.177 V          0.15 to 0.21 V
+release_vf      convert, sf_cold, 64 uA          0.130 V          0.15 to 0.21 V
+noise           noise, tt, 16 uA                 0.0008 LSB       0.1 LSB
+step_release_vf fullscale, tt, 16 uA, no samples 0.117 to 0.213 V 0.15 to 0.21 V
+step_release_vf fullscale, tt, 64 uA, no samples 0.094 to 0.179 V 0.15 to 0.21 V
+=============== ================================ ================ ==============
 
 At fs_hot the zin run sees RBL drift by 1.6 mV between the two halves of its
 window, and the quadrature term is as large as the in-phase term. The same

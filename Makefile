@@ -7,7 +7,7 @@ PDK      ?= sky130A
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-LEAVES   := $(patsubst cells/xschem/src/%.txt,%,$(wildcard cells/xschem/src/*.txt))
+LEAVES   := $(patsubst cells/xschem/src/%.txt,%,$(wildcard cells/xschem/src/*.txt)) beryl_mirror_core
 SCHEMS   := $(LEAVES:%=cells/xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
@@ -15,8 +15,8 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 # Build
 # ---------------------------------------------------------------------------
 
-.PHONY: all schematics netlists layout images logic test signoff check main clean
-all: netlists layout logic
+.PHONY: all schematics netlists layout extract images logic test signoff check main clean
+all: netlists layout extract logic
 
 schematics: $(SCHEMS)
 netlists: $(NETLISTS)
@@ -24,6 +24,10 @@ netlists: $(NETLISTS)
 # Schematics are typed out from device lists and committed beside them.
 cells/xschem/%.sch: cells/xschem/src/%.txt tools/schematic.py
 	$(PYTHON) tools/schematic.py $< $@
+
+# The core's sheet is a drawn frame with its half-unit array typed out.
+cells/xschem/beryl_mirror_core.sch: cells/xschem/beryl_mirror_core_frame.sch tools/core_sheet.py tools/schematic.py
+	$(PYTHON) tools/core_sheet.py $< $@
 
 # xschem wants a writable home folder, even in batch mode.
 build/netlist/%.spice: cells/xschem/%.sch
@@ -41,6 +45,14 @@ build/layout/beryl_mirror_core.gds: layout/beryl_mirror_core.tcl
 	rm -f $(@D)/*.mag $(@D)/*.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	@test -s $@
+
+# Extraction of the core, with its fingers merged to the schematic's devices
+# so that the benches simulate about 40 devices and not 1 200.
+extract: build/extracted/beryl_mirror_core.merged.spice
+
+build/extracted/beryl_mirror_core.merged.spice: build/layout/beryl_mirror_core.gds build/netlist/beryl_mirror_core.spice tools/merge_fingers.py
+	signoff extract signoff/beryl_mirror_core.toml beryl_mirror_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/beryl_mirror_core.spice $@
 
 # The committed picture of the core, written from the GDS
 images: build/layout/beryl_mirror_core.gds

@@ -32,9 +32,9 @@ xmrn OUTB RANGEB OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=
 xck G RANGEB sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1
 
 * Wire loads, estimated
-* RBL carries the n-well of the core (about 18 000 um2) and the MIM bottom plates.
-cwell  RBL  VSS 2p
-cgate  G    VSS 50f
+* The core is drawn, so RBL and G carry their extracted capacitance. These
+* are the wires from the core to the servo, the range switch and the
+* integrator, which are not drawn yet.
 csrv   SRV  VSS 20f
 ccb    CB   VSS 30f
 coutb  OUTB VSS 40f

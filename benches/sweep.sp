@@ -58,7 +58,11 @@ vint out 0 0.5
 
 .control
 set num_threads=1
-save vdd rbl out iref vint#branch xmirror.outb v.xiref.vpin#branch
+save vdd rbl out iref vint#branch v.xiref.vpin#branch xmirror.xcore.na xmirror.xcore.nb
++    xmirror.xcore.net_11_71_0_5 xmirror.xcore.net_11_71_24_5 xmirror.xcore.net_11_71_48_5 xmirror.xcore.net_11_71_72_5
++    xmirror.xcore.net_146_17_0_5 xmirror.xcore.net_146_17_24_5 xmirror.xcore.net_146_17_48_5 xmirror.xcore.net_146_17_72_5
++    xmirror.xcore.net_213_4_0_5 xmirror.xcore.net_213_4_24_5 xmirror.xcore.net_213_4_48_5 xmirror.xcore.net_213_4_72_5
++    xmirror.xcore.net_78_94_0_5 xmirror.xcore.net_78_94_24_5 xmirror.xcore.net_78_94_48_5 xmirror.xcore.net_78_94_72_5
 tran 5n 40u 0 10n
 
 let tinit   = 2u
@@ -66,12 +70,23 @@ let tstep   = 2u
 let tsettle = 0.8u
 let iout    = i(vint)
 
-* Forward bias of the well junctions, from the first step on
+* Forward bias of the p-diffusions in the RBL well, from the first step on
+* VDD is the top halves' source, NA and NB the output units' drains, and
+* the sixteen extracted mid nodes join the halves of the drawn units.
 let vfwd = v(vdd) - v(rbl)
-meas tran vf_max max vfwd from=$&tinit
-let vfb = v(xmirror.outb) - v(rbl)
-meas tran vfb_max max vfb from=$&tinit
-let vfwd_v = max(vf_max, vfb_max)
+meas tran vfwd_vdd_v max vfwd from=$&tinit
+let vfwd = v(xmirror.xcore.na) - v(rbl)
+meas tran vfwd_na_v max vfwd from=$&tinit
+let vfwd = v(xmirror.xcore.nb) - v(rbl)
+meas tran vfwd_nb_v max vfwd from=$&tinit
+let vfwd_mid_v = -1
+foreach mid net_11_71_0_5 net_11_71_24_5 net_11_71_48_5 net_11_71_72_5 net_146_17_0_5 net_146_17_24_5 net_146_17_48_5 net_146_17_72_5 net_213_4_0_5 net_213_4_24_5 net_213_4_48_5 net_213_4_72_5 net_78_94_0_5 net_78_94_24_5 net_78_94_48_5 net_78_94_72_5
+  let vfwd = v(xmirror.xcore.$mid) - v(rbl)
+  meas tran vfwd_one max vfwd from=$&tinit
+  let vfwd_mid_v = max(vfwd_mid_v, vfwd_one)
+end
+let vfwd_v = max(max(vfwd_vdd_v, vfwd_na_v), max(vfwd_nb_v, vfwd_mid_v))
+echo "vfwd_mid_v = $&vfwd_mid_v"
 echo "vfwd_v = $&vfwd_v"
 
 * Readings

@@ -53,8 +53,7 @@ xreplica iref range_b vrwl vfref nbias vdd 0 beryl_replica
 * The servo's RBL input is its own node, so the well loop can be cut at the
 * gate of the servo input pair.
 xcore   rbl g srv qrstbar cb iout_m outb vdd beryl_mirror_core
-xservo  rbl_servo vfref nbias srv g cb inj vdd 0 beryl_well_servo
-xmqj    inj     qrstbar rbl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xservo  rbl_servo vfref nbias srv g cb vdd 0 beryl_well_servo
 xinvq   qrst_b  0 0 vdd vdd qrstbar sky130_fd_sc_hd__inv_1
 xmqn    srv     qrst_b g 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinvr   range_b 0 0 vdd vdd rangebar sky130_fd_sc_hd__inv_1

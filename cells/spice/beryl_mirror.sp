@@ -6,18 +6,13 @@
 
 * Core and servo
 xcore RBL G SRV QRSTB CB OUT OUTB VDD beryl_mirror_core
-xservo RBL VFREF NBIAS SRV G CB INJ VDD VSS beryl_well_servo
+xservo RBL VFREF NBIAS SRV G CB VDD VSS beryl_well_servo
 
 * QRST switch, n-side
 * The core's pfet switch cannot pass G below its threshold, and the slow
 * pfet corners at 1.1 V need G near 0.45 V. Low threshold, because its
 * source sits at G with the body at VSS.
 xmqn SRV QRST G VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Feedthrough cancellation switch
-* Open outside QRST, because the servo's outputs run to the rails once G
-* floats and INJ would then add its full current to the bitline.
-xmqj INJ QRSTB RBL VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Control inverters
 xinvq QRST VSS VSS VDD VDD QRSTB sky130_fd_sc_hd__inv_1

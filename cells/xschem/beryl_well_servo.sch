@@ -11,9 +11,8 @@ C {devices/iopin.sym} 320 -100 0 0 {name=p2 lab=NBIAS}
 C {devices/iopin.sym} 480 -100 0 0 {name=p3 lab=SRV}
 C {devices/iopin.sym} 640 -100 0 0 {name=p4 lab=G}
 C {devices/iopin.sym} 800 -100 0 0 {name=p5 lab=CB}
-C {devices/iopin.sym} 960 -100 0 0 {name=p6 lab=INJ}
-C {devices/iopin.sym} 1120 -100 0 0 {name=p7 lab=VDD}
-C {devices/iopin.sym} 1280 -100 0 0 {name=p8 lab=VSS}
+C {devices/iopin.sym} 960 -100 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} 1120 -100 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 W=8 L=2 nf=1}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l0 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l1 sig_type=std_logic lab=VFREF}
@@ -26,12 +25,12 @@ C {devices/lab_pin.sym} 380 100 0 0 {name=l5 sig_type=std_logic lab=RBL}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l6 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l7 sig_type=std_logic lab=VSS}
 T {matched to M1} 460 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M5 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M5 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
 C {devices/lab_pin.sym} 820 70 0 1 {name=l8 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l9 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {4 uA from the replica bias; INJ keeps the margin at twice the old tail} 860 140 0 0 0.2 0.2 {}
+T {2 uA from the replica bias} 860 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=M3 model=pfet_01v8_lvt spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 W=16 L=2 nf=1}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l12 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l13 sig_type=std_logic lab=DA}
@@ -116,27 +115,3 @@ C {devices/lab_pin.sym} 1580 500 0 0 {name=l65 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1620 470 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 500 0 1 {name=l67 sig_type=std_logic lab=VDD}
 T {pull-up, one to one like M6; wide to reach G near VDD at fs_hot} 1660 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 500 0 0 {name=MJ1 model=pfet_01v8_lvt spiceprefix=X ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 W=12 L=2 nf=1}
-C {devices/lab_pin.sym} 2020 530 0 1 {name=l68 sig_type=std_logic lab=INJ}
-C {devices/lab_pin.sym} 1980 500 0 0 {name=l69 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 2020 470 0 1 {name=l70 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 500 0 1 {name=l71 sig_type=std_logic lab=VDD}
-T {three quarters of M6} 2060 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MJ2 model=pfet_01v8_lvt spiceprefix=X ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.02417 nrs=0.02417 W=12 L=2 nf=1}
-C {devices/lab_pin.sym} 20 730 0 1 {name=l72 sig_type=std_logic lab=NJ}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l73 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 20 670 0 1 {name=l74 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 700 0 1 {name=l75 sig_type=std_logic lab=VDD}
-T {three quarters of M9} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MJ3 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
-C {devices/lab_pin.sym} 420 670 0 1 {name=l76 sig_type=std_logic lab=NJ}
-C {devices/lab_pin.sym} 380 700 0 0 {name=l77 sig_type=std_logic lab=NJ}
-C {devices/lab_pin.sym} 420 730 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 700 0 1 {name=l79 sig_type=std_logic lab=VSS}
-T {as M7} 460 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=MJ4 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
-C {devices/lab_pin.sym} 820 670 0 1 {name=l80 sig_type=std_logic lab=INJ}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l81 sig_type=std_logic lab=NJ}
-C {devices/lab_pin.sym} 820 730 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 700 0 1 {name=l83 sig_type=std_logic lab=VSS}
-T {as M8} 860 740 0 0 0.2 0.2 {}

@@ -41,6 +41,39 @@ so the coupling k falls to about 0.25.
 the window and the quadrature term equals the in-phase one. The earlier
 ideal-source deck gives 949 Ohm at fs_hot with the same netlist.
 
+4 Extracted core
+----------------
+
+The servo of attempt 3 with the drawn core, extracted, and the other
+blocks as schematics.
+
+``signoff sim signoff/beryl.toml zin --corner CORNER --at range64=1 -j 1``
+
+726 Ohm (sf_cold), 743 Ohm (ss_cold), 818 Ohm (tt), 950 Ohm (ff_hot) and
+1519 Ohm (fs_hot). At fs_hot the two halves of the window differ by 1.4 mV.
+
+5 Servo with feedthrough cancellation
+-------------------------------------
+
+The servo of commit 588cbcf (attempt 5 of the release_vf record).
+
+``signoff sim signoff/beryl.toml zin --corner fs_hot --at range64=1 -j 1``
+
+1447 Ohm at fs_hot.
+
+6 Smaller QRST n-switch
+-----------------------
+
+The n-side QRST switch cut from W = 4, L = 0.35 um to W = 1, L = 1 um, to
+test it as the leakage path from G. The run is a scratch copy of the zin
+deck that also prints G, SRV, RBL and V_RWL from 2.79 to 25 us.
+
+``signoff sim /tmp/servo/scratch.toml zin_probe --corner fs_hot --at range64=1 --samples 0 -j 1``
+
+1515 Ohm against 1519 Ohm, so the n-switch is not the path. In both runs
+SRV falls to 0.20 V once QRST opens, G falls by 1.0 mV from 5 to 25 us
+(about 2 nA on 40 pF), RBL rises by 2.8 mV, and V_RWL is flat after 5 us.
+
 Analysis
 --------
 
@@ -48,3 +81,16 @@ The mirror's own impedance is under 1 kOhm at every corner. At fs_hot the
 array and the replica have not settled 3 us after the 0 to 16 cell step, and
 the drift of the bitline current enters the reading. The margin at ff_hot
 and fs_hot (949 to 987 Ohm) is small, because gm/I falls to 14.4 /V at 70 C.
+
+On the extracted core most of the figure at fs_hot comes from a drift of
+G. Once QRST opens the servo output runs to a rail (SRV at 0.20 V at
+fs_hot), and the remaining paths from G to SRV, the core's switches MQ (a
+low-threshold pfet) and MR, then carry 0.7 V. They are the likely source of
+the 2 nA, which was not isolated further. The drift enters the bench's
+sine fit: taken alone, a linear drift of 1.4 mV over the window accounts
+for the whole quadrature term and for about a fifth of the in-phase term,
+which leaves about 960 Ohm for the mirror at fs_hot, inside the limit with
+little margin. Holding SRV at the level of G while QRST is open (a
+follower of G switched onto SRV) would remove the voltage across MQ and
+MR. It has not been built.
+

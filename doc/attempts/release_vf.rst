@@ -43,6 +43,71 @@ and 0.130 V at sf_cold.
 vf_step_release_v 0.117 to 0.213 V (16 uA range) and 0.094 to 0.179 V
 (64 uA range) at tt. The stability rows hold 69.3 to 77.9 deg.
 
+4 Fixed tail of 6 uA (extracted core)
+------------------------------------
+
+The servo of attempt 3 with the fixed part of the tail (M5) three times
+wider. From here on every figure is from the extracted core with the other
+blocks as schematics. The scratch run is the fullscale deck with extra
+probes on G, SRV, V_RWL, NA and NB, and no mismatch samples.
+
+``signoff sim /tmp/servo/scratch.toml fs_probe --corner tt --at range64=1 --samples 0 -j 1``
+``signoff sim signoff/beryl.toml stability --corner tt --at range64=0 -j 1``
+
+The five releases of the 64 uA range moved from 0.105, 0.191, 0.137,
+0.143 and 0.158 V (attempt 3 on the extracted core) to 0.113, 0.192, 0.154,
+0.157 and 0.176 V. The well loop's margin fell from 68.0 deg at 92 kHz to
+41.8 deg at 207 kHz, so this servo was not kept.
+
+5 Feedthrough cancellation into RBL
+-----------------------------------
+
+Two extra output branches of the servo (MJ1 to MJ4) return three quarters
+of its output current to RBL with the opposite sign while QRST is asserted,
+the share of G's capacitance that ends on the well. This moves the
+right-half-plane zero of the G to RBL path out, and the fixed tail was then
+raised. Commit 588cbcf holds the 4 uA version.
+
+``signoff sim signoff/beryl.toml stability --corner CORNER --at range64=0 -j 1``
+``signoff sim signoff/beryl.toml convert --corner CORNER --at range64=1 -j 1``
+``signoff sim signoff/beryl.toml fullscale --corner tt --at range64=R -j 1``
+
+The table below gives the well loop's margin at tt and zero cells in the
+16 uA range, and the scratch run's five releases in the 64 uA range.
+
+=========== ================== =====================================
+Fixed tail  Well loop          Releases, periods 0 to 4 (V)
+=========== ================== =====================================
+2 uA        79.4 deg, 91 kHz   not run
+4 uA        73.1 deg, 144 kHz  see below
+5 uA        70.6 deg, 167 kHz  0.117, 0.192, 0.154, 0.174, 0.161
+8 uA        65.7 deg, 221 kHz  0.123, 0.192, 0.162, 0.183, 0.159
+=========== ================== =====================================
+
+With the 4 uA tail, release_vf is 0.154 V at tt and 0.141 V at sf_cold in
+the 64 uA range, and step_release_vf over ten samples at tt is 0.106 to
+0.195 V (64 uA range) and 0.132 to 0.217 V (16 uA range). The well loop
+holds 72.7 to 76.3 deg at tt, ss_cold and sf_cold. At fs_hot the servo runs
+into VDD at zero cells (failure note: Well servo reach at the fast pfet
+corners), the cancellation branches then draw 1.8 uA from RBL, and the
+stability run stops on its 4 uA check of the mirror output (5.76 uA). The
+margin row at fs_hot was met before, so this servo was not kept either
+(failure note: Feedthrough cancellation at the servo's rail).
+
+6 Cancellation cut near VDD
+---------------------------
+
+As attempt 5, with MJ1 and MJ2 supplied through a low-threshold pfet (MJ5)
+whose gate is SRV, so that the cancellation stops when SRV nears VDD.
+
+``signoff sim signoff/beryl.toml stability --corner CORNER --at range64=0 -j 1``
+
+With MJ5 at W = 40 um the margin at fs_hot was 79.8 deg with the output
+check met, but the margin at tt fell to 56.2 deg, because at tt SRV sits
+only 0.25 V below VDD and MJ5 already limits the cancellation. At
+W = 160 um tt gave 60.0 deg and fs_hot failed the output check again
+(5.02 uA). The servo of attempt 3 was restored (commit ba10166).
+
 Analysis
 --------
 
@@ -55,3 +120,17 @@ set by the right-half-plane zero of the G to RBL path, and with about 40 pF
 on G and a coupling near 0.6 the relaxation of RBL at zero cells has a time
 constant of the order of 1 us, which is longer than SETTLE allows for a
 50 mV error.
+
+On the extracted core the 16 to 0 cell steps and the change into the
+64 uA range at zero cells give the lowest releases. The servo must then
+raise G by about 80 mV on about 40 pF, and the
+loop crossover that 60 deg of margin allows at zero cells (about 90 kHz
+without cancellation, 150 kHz with it) gives a time constant of 1 to 2 us
+against 0.8 us of SETTLE. The cancellation raised the releases after the
+16 to 0 steps by 12 to 25 mV in the fullscale runs, but the convert run at
+tt gives the same 0.154 V with or without it. It can be kept only once G
+reaches VDD at the fast pfet corners, so that the servo never sits at its
+rail during QRST. Periods 0 and 4 of the
+fullscale run, the steps with a range change, also carry the replica's
+V_RWL settling, which still moves by 5 % at the release.
+

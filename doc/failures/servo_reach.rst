@@ -27,3 +27,16 @@ Widening the servo's output mirrors (M3, M4, M6, M9) raised V_F at zero
 cells from 0.107 to 0.115 V at fs_hot. No full fix yet. A unit with a
 threshold between the two flavours, or a level shift of G below the servo
 output, is needed, and the row stays open.
+
+On the extracted core the stability run gives V_F of 0.120 V at fs_hot and
+0.159 V at ff_hot at zero cells in the 16 uA range. A fixed tail of 6 uA
+gave 0.104 V at fs_hot, and the fixed tail of 4 uA with the cancellation
+branches gave 0.126 V (failure note: Feedthrough cancellation at the
+servo's rail). In weak inversion a pull-up with 12 mV across it carries a
+third of its saturated current, so the input pair must run about
+n U_T ln 3 (45 mV at 70 C) out of balance before the pull-down lets go,
+whatever the mirror ratios. Only a higher output swing removes the error:
+a second gain stage ahead of the pull-down, or a level shift that puts G
+above SRV, such as a pfet source follower between SRV and the QRST switch
+with a compensation capacitor on SRV in place of the G capacitance.
+

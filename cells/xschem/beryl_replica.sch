@@ -353,13 +353,13 @@ C {devices/lab_pin.sym} 2020 2130 0 1 {name=l254 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1980 2100 0 0 {name=l255 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 2070 0 1 {name=l256 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 2100 0 1 {name=l257 sig_type=std_logic lab=VDD}
-T {crude current, runs before NBIAS} 2060 2140 0 0 0.2 0.2 {}
+T {crude 0.1 to 0.5 uA, runs before NBIAS} 2060 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2300 0 0 {name=MSB model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 W=0.42 L=4 nf=1}
 C {devices/lab_pin.sym} 20 2270 0 1 {name=l258 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} -20 2300 0 0 {name=l259 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 20 2330 0 1 {name=l260 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 2300 0 1 {name=l261 sig_type=std_logic lab=VSS}
-T {diode of the comparator tail} 60 2340 0 0 0.2 0.2 {}
+T {diode of the start-up currents} 60 2340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2300 0 0 {name=MST model=nfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 W=0.84 L=4 nf=1}
 C {devices/lab_pin.sym} 420 2270 0 1 {name=l262 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 380 2300 0 0 {name=l263 sig_type=std_logic lab=SB}
@@ -389,68 +389,92 @@ C {devices/lab_pin.sym} 2020 2330 0 1 {name=l278 sig_type=std_logic lab=SUB}
 C {devices/lab_pin.sym} 1980 2300 0 0 {name=l279 sig_type=std_logic lab=SD}
 C {devices/lab_pin.sym} 2020 2270 0 1 {name=l280 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 2300 0 1 {name=l281 sig_type=std_logic lab=VDD}
-T {mirror output, holds SUB at VDD in regulation} 2060 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2500 0 0 {name=MSI model=pfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=0.5 nf=1}
-C {devices/lab_pin.sym} 20 2530 0 1 {name=l282 sig_type=std_logic lab=OUT}
+T {mirror output, holds SUB near VDD in regulation} 2060 2340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2500 0 0 {name=MS2 model=pfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=0.5 nf=1}
+C {devices/lab_pin.sym} 20 2530 0 1 {name=l282 sig_type=std_logic lab=SU}
 C {devices/lab_pin.sym} -20 2500 0 0 {name=l283 sig_type=std_logic lab=SUB}
 C {devices/lab_pin.sym} 20 2470 0 1 {name=l284 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 2500 0 1 {name=l285 sig_type=std_logic lab=VDD}
-T {pulls the OTA output up while SUB is low} 60 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2500 0 0 {name=MT model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
-C {devices/lab_pin.sym} 420 2470 0 1 {name=l286 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 380 2500 0 0 {name=l287 sig_type=std_logic lab=NBIAS}
+T {second stage, SUB swings only down to about 0.5 V} 60 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2500 0 0 {name=MSK model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 W=0.42 L=1 nf=1}
+C {devices/lab_pin.sym} 420 2470 0 1 {name=l286 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 380 2500 0 0 {name=l287 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 420 2530 0 1 {name=l288 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 2500 0 1 {name=l289 sig_type=std_logic lab=VSS}
-T {2 uA tail} 460 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2500 0 0 {name=MN1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=1 nf=1}
-C {devices/lab_pin.sym} 820 2470 0 1 {name=l290 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 780 2500 0 0 {name=l291 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 820 2530 0 1 {name=l292 sig_type=std_logic lab=TAIL}
+T {four times the crude current} 460 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2500 0 0 {name=MS3 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 W=0.42 L=0.5 nf=1}
+C {devices/lab_pin.sym} 820 2470 0 1 {name=l290 sig_type=std_logic lab=SUP}
+C {devices/lab_pin.sym} 780 2500 0 0 {name=l291 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 820 2530 0 1 {name=l292 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 2500 0 1 {name=l293 sig_type=std_logic lab=VSS}
-T {weak inversion at 1 uA} 860 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2500 0 0 {name=MN2 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=1 nf=1}
-C {devices/lab_pin.sym} 1220 2470 0 1 {name=l294 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1180 2500 0 0 {name=l295 sig_type=std_logic lab=VFREF}
-C {devices/lab_pin.sym} 1220 2530 0 1 {name=l296 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1220 2500 0 1 {name=l297 sig_type=std_logic lab=VSS}
-T {matched to MN1} 1260 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2500 0 0 {name=MP2 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=1 nf=1}
-C {devices/lab_pin.sym} 1620 2530 0 1 {name=l298 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 1580 2500 0 0 {name=l299 sig_type=std_logic lab=PD}
+T {third stage} 860 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2500 0 0 {name=MSQ model=pfet_01v8_lvt spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 W=0.42 L=20 nf=1}
+C {devices/lab_pin.sym} 1220 2530 0 1 {name=l294 sig_type=std_logic lab=SUP}
+C {devices/lab_pin.sym} 1180 2500 0 0 {name=l295 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 2470 0 1 {name=l296 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 2500 0 1 {name=l297 sig_type=std_logic lab=VDD}
+T {crude pull-up, as MSP} 1260 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2500 0 0 {name=MSI model=pfet_01v8_lvt spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 W=1 L=2 nf=1}
+C {devices/lab_pin.sym} 1620 2530 0 1 {name=l298 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1580 2500 0 0 {name=l299 sig_type=std_logic lab=SUP}
 C {devices/lab_pin.sym} 1620 2470 0 1 {name=l300 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 2500 0 1 {name=l301 sig_type=std_logic lab=VDD}
-T {low threshold gives the input pair drain room} 1660 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2500 0 0 {name=MP3 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=1 nf=1}
-C {devices/lab_pin.sym} 2020 2530 0 1 {name=l302 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1980 2500 0 0 {name=l303 sig_type=std_logic lab=PD}
-C {devices/lab_pin.sym} 2020 2470 0 1 {name=l304 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 2500 0 1 {name=l305 sig_type=std_logic lab=VDD}
-T {output swings to 0.18 V below VDD} 2060 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MDN model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 W=0.42 L=8 nf=1}
-C {devices/lab_pin.sym} 20 2670 0 1 {name=l306 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -20 2700 0 0 {name=l307 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 20 2730 0 1 {name=l308 sig_type=std_logic lab=VSS}
+T {1.5 to 6 uA into the OTA output while SUP is low} 1660 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2500 0 0 {name=MT model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
+C {devices/lab_pin.sym} 2020 2470 0 1 {name=l302 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1980 2500 0 0 {name=l303 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 2020 2530 0 1 {name=l304 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 2500 0 1 {name=l305 sig_type=std_logic lab=VSS}
+T {2 uA tail} 2060 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MN1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=1 nf=1}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l306 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l307 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 20 2730 0 1 {name=l308 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 2700 0 1 {name=l309 sig_type=std_logic lab=VSS}
-T {about 0.1 uA, 3 mV of input offset} 60 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2700 0 0 {name=RS model=res_high_po spiceprefix=X W=0.35 L=1.3 mult=1}
-C {devices/lab_pin.sym} 400 2670 0 0 {name=l310 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 400 2730 0 0 {name=l311 sig_type=std_logic lab=VRWL}
-C {devices/lab_pin.sym} 380 2700 0 0 {name=l312 sig_type=std_logic lab=VSS}
-T {2 kOhm, negligible against the OTA output} 460 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 2700 0 0 {name=RZ model=res_high_po spiceprefix=X W=0.35 L=15 mult=1}
-C {devices/lab_pin.sym} 800 2670 0 0 {name=l313 sig_type=std_logic lab=VRWL}
-C {devices/lab_pin.sym} 800 2730 0 0 {name=l314 sig_type=std_logic lab=Z}
-C {devices/lab_pin.sym} 780 2700 0 0 {name=l315 sig_type=std_logic lab=VSS}
-T {15 kOhm, above 1/gm of 4 replica ports} 860 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2700 0 0 {name=CM model=cap_mim_m3_1 spiceprefix=X W=27 L=27 MF=1}
-C {devices/lab_pin.sym} 1200 2670 0 0 {name=l316 sig_type=std_logic lab=Z}
-C {devices/lab_pin.sym} 1200 2730 0 0 {name=l317 sig_type=std_logic lab=IREF}
-T {3 pF with CM2 for a 10 Mrad/s crossover} 1260 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2700 0 0 {name=CM2 model=cap_mim_m3_1 spiceprefix=X W=27 L=27 MF=1}
-C {devices/lab_pin.sym} 1600 2670 0 0 {name=l318 sig_type=std_logic lab=Z}
-C {devices/lab_pin.sym} 1600 2730 0 0 {name=l319 sig_type=std_logic lab=IREF}
-T {second half of CM} 1660 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2700 0 0 {name=CK model=cap_mim_m3_1 spiceprefix=X W=27 L=27 MF=1}
-C {devices/lab_pin.sym} 2000 2670 0 0 {name=l320 sig_type=std_logic lab=VRWL}
-C {devices/lab_pin.sym} 2000 2730 0 0 {name=l321 sig_type=std_logic lab=RANGE}
-T {1.5 pF, 0.15 of VDD on V_RWL} 2060 2740 0 0 0.2 0.2 {}
+T {weak inversion at 1 uA} 60 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2700 0 0 {name=MN2 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=1 nf=1}
+C {devices/lab_pin.sym} 420 2670 0 1 {name=l310 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 380 2700 0 0 {name=l311 sig_type=std_logic lab=VFREF}
+C {devices/lab_pin.sym} 420 2730 0 1 {name=l312 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 420 2700 0 1 {name=l313 sig_type=std_logic lab=VSS}
+T {matched to MN1} 460 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2700 0 0 {name=MP2 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=1 nf=1}
+C {devices/lab_pin.sym} 820 2730 0 1 {name=l314 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 780 2700 0 0 {name=l315 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 820 2670 0 1 {name=l316 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 2700 0 1 {name=l317 sig_type=std_logic lab=VDD}
+T {low threshold gives the input pair drain room} 860 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2700 0 0 {name=MP3 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=1 nf=1}
+C {devices/lab_pin.sym} 1220 2730 0 1 {name=l318 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1180 2700 0 0 {name=l319 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1220 2670 0 1 {name=l320 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 2700 0 1 {name=l321 sig_type=std_logic lab=VDD}
+T {output swings to 0.18 V below VDD} 1260 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2700 0 0 {name=MDN model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 W=0.42 L=8 nf=1}
+C {devices/lab_pin.sym} 1620 2670 0 1 {name=l322 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1580 2700 0 0 {name=l323 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 1620 2730 0 1 {name=l324 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 2700 0 1 {name=l325 sig_type=std_logic lab=VSS}
+T {about 0.1 uA, 3 mV of input offset} 1660 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 2700 0 0 {name=RS model=res_high_po spiceprefix=X W=0.35 L=1.3 mult=1}
+C {devices/lab_pin.sym} 2000 2670 0 0 {name=l326 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2000 2730 0 0 {name=l327 sig_type=std_logic lab=VRWL}
+C {devices/lab_pin.sym} 1980 2700 0 0 {name=l328 sig_type=std_logic lab=VSS}
+T {2 kOhm, negligible against the OTA output} 2060 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2900 0 0 {name=RZ model=res_high_po spiceprefix=X W=0.35 L=15 mult=1}
+C {devices/lab_pin.sym} 0 2870 0 0 {name=l329 sig_type=std_logic lab=VRWL}
+C {devices/lab_pin.sym} 0 2930 0 0 {name=l330 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=l331 sig_type=std_logic lab=VSS}
+T {15 kOhm, above 1/gm of 4 replica ports} 60 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2900 0 0 {name=CM model=cap_mim_m3_1 spiceprefix=X W=27 L=27 MF=1}
+C {devices/lab_pin.sym} 400 2870 0 0 {name=l332 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 400 2930 0 0 {name=l333 sig_type=std_logic lab=IREF}
+T {3 pF with CM2 for a 10 Mrad/s crossover} 460 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2900 0 0 {name=CM2 model=cap_mim_m3_1 spiceprefix=X W=27 L=27 MF=1}
+C {devices/lab_pin.sym} 800 2870 0 0 {name=l334 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 800 2930 0 0 {name=l335 sig_type=std_logic lab=IREF}
+T {second half of CM} 860 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2900 0 0 {name=CK model=cap_mim_m3_1 spiceprefix=X W=27 L=27 MF=1}
+C {devices/lab_pin.sym} 1200 2870 0 0 {name=l336 sig_type=std_logic lab=VRWL}
+C {devices/lab_pin.sym} 1200 2930 0 0 {name=l337 sig_type=std_logic lab=RANGE}
+T {1.5 pF, 0.15 of VDD on V_RWL} 1260 2940 0 0 0.2 0.2 {}

@@ -1,164 +1,173 @@
-replica_check: replica bias with the array at 0 and 16 active rows
+replica_check: replica bias against its IREF pin, and the pin's compliance
 * ---------------------------------------------------------------------------
-* replica_check.sp  unit current, V_F, NBIAS and V_RWL loop margin
+* replica_check.sp  unit current, supply and IREF pin compliance
 * ---------------------------------------------------------------------------
+.include iref_source.inc
 .include ../cells/spice/beryl_array.sp
+
+.param nports = {16 - 12*range64}
+vnports nports 0 {nports}
 
 * ---------------------------------------------------------------------------
 * Supplies and bench sources
 * ---------------------------------------------------------------------------
-Vdd     vdd   0 dc {vdd} pwl(0 0 1u {vdd})
-Iref    vdd   iref dc 16u pwl(0 0 1u 16u)
-Rref    vdd   iref 10Meg
-Vrange  rangs 0 dc {range64*vdd} pwl(0 0 1u {range64*vdd})
-Rrange  rangs range 1k
-Vrbl    rbls  0 dc {vdd-0.18} pwl(0 0 1u {vdd-0.18})
-Rrbl    rbls  rbl 100
+vdd     vdd    0 {vdd}
+vmrep   vdd    vddrep 0
+vrange  rangs  0 {range64*vdd}
+rrange  rangs  range 1k
 
-* Write every row to 1, then activate all 16 rows at 6 us
-Vwwl    wwls  0 pwl(0 0 2u 0 2.001u {vdd} 2.1u {vdd} 2.101u 0)
-Rwwl    wwls  wwl 1k
-Vwbl    wbls  0 dc {vdd} pwl(0 0 1u {vdd})
-Rwbl    wbls  wbl 1k
-Vwblb   wblbs 0 0
-Rwblb   wblbs wblb 1k
-Vact    acts  0 dc 0 pwl(0 0 6u 0 6.001u {vdd})
-Ract    acts  act 1k
+* IREF feeds, joined at FEED and metered into the pin
+* The kit source is the normal feed. The ideal one is a Norton source whose
+* resistor returns to VNORTON, which is set to the pin's own level, so that
+* the resistor changes the pin's impedance and not its current.
+iiref   iref_gate 0 16u
+xiref   kit    iref_gate vdd iref_source
+rkit    kit    feed 1
+inorton vdd    feed dc 0
+rsrc    feed   norton 1e12
+vnorton norton 0 {vdd-0.18}
+vpinm   feed   iref 0
 
-* NBIAS load, the size every NBIAS user mirrors
-Vnb     nbd   0 dc {vdd/2} pwl(0 0 1u {vdd/2})
-XMnb    nbd   nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* V_F forced from a bench source through RFORCE, open until the sweep
+vforce  vfs    0 {vdd-0.18}
+rforce  vfs    vfref 1e12
 
-* Nominal unit current as a node, for the control section
-Vnom    iunom 0 {16e-6/(16-12*range64)}
+* Bitlines held at the well servo's level, one array with every row active
+* and one with none, so that every analysis gives the unit current
+vrbl    rbls   0 {vdd-0.18}
+rrbl    rbls   rbl 100
+vrbl0   rbls0  0 {vdd-0.18}
+rrbl0   rbls0  rbl0 100
 
-* Loop-gain injections at the two ends of RS, idle in the transient
-Ix      xrep.out vrwl dc 0 ac 0
-Iy      0     vrwl dc 0 ac 0
+* Every row holds a 1. WWL stays asserted with WBL high, because an operating
+* point leaves the latches at their metastable point. The write port carries
+* no current in that state.
+vact    act    0 {vdd}
+vidle   idle   0 0
+vwwl    wwl    0 {vdd}
+vwbl    wbl    0 {vdd}
+vwblb   wblb   0 0
 
-* RS on its own, to read its value at this corner
-Vrs     rst   0 1
-XRt     0     rst 0 sky130_fd_pr__res_high_po W=0.35 L=1.3 mult=1
+* NBIAS load, about six users of the W=2 L=2 size, metered
+vnb     nbd    0 {vdd/2}
+xnb     nbd    nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* Kit source alone with its output forced, for its output resistance
+iprobe  probe_gate 0 16u
+xprobe  probe  probe_gate vdd iref_source
+vprobe  probe  0 {vdd-0.18}
 
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-Vmrep   vdd   vddrep 0
-Xrep iref range vrwl vfref nbias vddrep 0 beryl_replica
-Xarr rbl vrwl act act act act act act act act act act act act act act act act
-+ wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
-+ wbl wblb vdd 0 beryl_array
-
-* Written state of every cell, for the operating point of the loop-gain runs
-.nodeset v(xarr.xcell0.q)={vdd} v(xarr.xcell0.qb)=0
-.nodeset v(xarr.xcell1.q)={vdd} v(xarr.xcell1.qb)=0
-.nodeset v(xarr.xcell2.q)={vdd} v(xarr.xcell2.qb)=0
-.nodeset v(xarr.xcell3.q)={vdd} v(xarr.xcell3.qb)=0
-.nodeset v(xarr.xcell4.q)={vdd} v(xarr.xcell4.qb)=0
-.nodeset v(xarr.xcell5.q)={vdd} v(xarr.xcell5.qb)=0
-.nodeset v(xarr.xcell6.q)={vdd} v(xarr.xcell6.qb)=0
-.nodeset v(xarr.xcell7.q)={vdd} v(xarr.xcell7.qb)=0
-.nodeset v(xarr.xcell8.q)={vdd} v(xarr.xcell8.qb)=0
-.nodeset v(xarr.xcell9.q)={vdd} v(xarr.xcell9.qb)=0
-.nodeset v(xarr.xcell10.q)={vdd} v(xarr.xcell10.qb)=0
-.nodeset v(xarr.xcell11.q)={vdd} v(xarr.xcell11.qb)=0
-.nodeset v(xarr.xcell12.q)={vdd} v(xarr.xcell12.qb)=0
-.nodeset v(xarr.xcell13.q)={vdd} v(xarr.xcell13.qb)=0
-.nodeset v(xarr.xcell14.q)={vdd} v(xarr.xcell14.qb)=0
-.nodeset v(xarr.xcell15.q)={vdd} v(xarr.xcell15.qb)=0
+xbuf_range range 0 0 vdd vdd range_b sky130_fd_sc_hd__buf_2
+xreplica iref range_b vrwl vfref nbias vddrep 0 beryl_replica
+xarray  rbl vrwl act act act act act act act act act act act act act act act act
++       wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
++       wbl wblb vdd 0 beryl_array
+xidle   rbl0 vrwl idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
++       wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl wwl
++       wbl wblb vdd 0 beryl_array
 
 .control
 set num_threads=1
-save i(vmrep) i(vrs) v(iunom) v(xrep.out) v(vrwl) v(vfref) v(vdd) v(iref) i(vrbl) i(vnb) v(nbias)
-tran 5n 10u
-let vf = v(vdd) - v(vfref)
-let irbl = -i(vrbl)
-let inbias = -i(vnb)
-let iu_nom = v(iunom)[0]
-meas tran irbl0 avg irbl from=5.5u to=6u
-meas tran irbl16 avg irbl from=9.5u to=10u
-meas tran vf0 avg vf from=5.5u to=6u
-meas tran vf16 avg vf from=9.5u to=10u
-meas tran inb avg inbias from=9.5u to=10u
-meas tran irep avg i(vmrep) from=9.5u to=10u
-meas tran vrwl0 find v(vrwl) at=5.9u
-meas tran vrwl16 find v(vrwl) at=9.9u
-let dv0 = abs(v(vrwl) - vrwl0)
-let dv16 = abs(v(vrwl) - vrwl16)
-meas tran tstart when dv0=1m cross=last from=0 to=5.9u
-meas tran tact when dv16=1m cross=last from=6u to=9.9u
-meas tran vmin min v(vrwl) from=6u to=7u
-let dip_mv = 1000*(vrwl0 - vmin)
-let startup_us = 1e6*tstart
-let act_settle_us = 1e6*(tact - 6u)
-let isupply_ua = 1e6*(irep + 16u)
-let iu_ua = 1e6*(irbl16 - irbl0)/16
-let iu_err_pct = 100*((irbl16 - irbl0)/16/iu_nom - 1)
-let istand_err_pct = 100*(irbl0/4/iu_nom - 1)
-let vf_v = vf16
-let vf0_v = vf0
-let inbias_ua = 1e6*inb
-print iu_ua iu_err_pct istand_err_pct vf_v vf0_v inbias_ua isupply_ua startup_us act_settle_us dip_mv
-set vrwl0t = $&vrwl0
-set vrwl16t = $&vrwl16
+save all @m.xreplica.xmsi.msky130_fd_pr__pfet_01v8_lvt[id]
 
-* Loop gain by Tian's method at RS: a current pair across RS is a series
-* voltage of i*RS, a current into V_RWL the shunt injection.
+* Vectors belong to the plot of their analysis, so every figure that a later
+* analysis needs is carried in a variable.
+
+* ---------------------------------------------------------------------------
+* Regulation, kit source
+* ---------------------------------------------------------------------------
 op
-let rs = 1/abs(i(vrs))
-let vrwl_op = v(vrwl)
-let vddv = v(vdd)
-set vddval = $&vddv
-echo "vrwl_op = $&vrwl_op"
+set nports = "$&v(nports)"
+set vdd_v = "$&v(vdd)"
+set vpin_v = "$&v(iref)"
+let iu_pin         = i(vpinm)/$nports
+let iu_ua          = 1e6*(i(vrbl0) - i(vrbl))/16
+let iu_err_pct     = 100*((i(vrbl0) - i(vrbl))/16/iu_pin - 1)
+let istand_err_pct = 100*(-i(vrbl0)/4/iu_pin - 1)
+let ipin_ua        = 1e6*i(vpinm)
+let replica_ua     = 1e6*(i(vmrep) + i(vpinm))
+let headroom_v     = v(vdd) - v(iref)
+let vf_v           = v(vdd) - v(vfref)
+let nbias_ua       = -1e6*i(vnb)/6
+let startup_gate_v = v(vdd) - v(xreplica.sup)
+let startup_na     = 1e9*abs(@m.xreplica.xmsi.msky130_fd_pr__pfet_01v8_lvt[id])
+set iu_ua = "$&iu_ua"
+set iu_err_pct = "$&iu_err_pct"
+set istand_err_pct = "$&istand_err_pct"
+set ipin_ua = "$&ipin_ua"
+set replica_ua = "$&replica_ua"
+set headroom_v = "$&headroom_v"
+set vf_v = "$&vf_v"
+set vrwl_v = "$&v(vrwl)"
+set nbias_ua = "$&nbias_ua"
+set startup_gate_v = "$&startup_gate_v"
+set startup_na = "$&startup_na"
 
-* Zero active rows
-alter ix acmag = 1
-ac dec 40 1k 1G
-let vb1 = v(vrwl)
-alter ix acmag = 0
-alter iy acmag = 1
-ac dec 40 1k 1G
-let tv = op1.rs/ac1.vb1 - 1
-let ia = (v(vrwl) - v(xrep.out))/op1.rs
-let ti = ia/(1 - ia)
-let tloop = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(tloop)
-let tph = 180/pi*cph(tloop)
-meas ac fc0 when tdb=0 fall=1
-meas ac ph0 find tph when tdb=0 fall=1
-
-* All 16 rows active
-alter vact dc = $vddval
+* Kit source output resistance at the pin's level
+alter vprobe dc = $vpin_v
 op
-let vrwl16_op = v(vrwl)
-let op_check_mv = 1000*abs(op1.vrwl_op - $vrwl0t)
-if 1000*abs(vrwl16_op - $vrwl16t) > op_check_mv
-  let op_check_mv = 1000*abs(vrwl16_op - $vrwl16t)
-end
-alter iy acmag = 0
-alter ix acmag = 1
-ac dec 40 1k 1G
-let vb1 = v(vrwl)
-alter ix acmag = 0
-alter iy acmag = 1
-ac dec 40 1k 1G
-let tv = op1.rs/ac3.vb1 - 1
-let ia = (v(vrwl) - v(xrep.out))/op1.rs
-let ti = ia/(1 - ia)
-let tloop = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(tloop)
-let tph = 180/pi*cph(tloop)
-meas ac fc16 when tdb=0 fall=1
-meas ac ph16 find tph when tdb=0 fall=1
+set iprobe = "$&i(vprobe)"
+let vlow = $vpin_v - 0.01
+alter vprobe dc = $&vlow
+op
+let x = 0.01/abs(i(vprobe) - $iprobe)/1e6
+set source_rout_mohm = "$&x"
 
-let pm0_deg = 180 + ac2.ph0
-let pm16_deg = 180 + ph16
-let pm_deg = pm0_deg
-if pm16_deg < pm0_deg
-  let pm_deg = pm16_deg
+* ---------------------------------------------------------------------------
+* Pin voltage range, ideal 16 uA feed, V_F forced
+* ---------------------------------------------------------------------------
+* The loop holds the pin at the forced level, while the cells' drains stay
+* at VDD - 0.18 V. Full scale holds where I_u stays within 0.25 % of the pin
+* current over N, the unit current budget of the full-scale slope.
+alter rkit = 1e12
+alter inorton dc = 16u
+alter rforce = 1
+dc vforce 0.3 $vdd_v 0.02
+let err_sweep = 100*((i(vrbl0) - i(vrbl))/16/(i(vpinm)/$nports) - 1)
+let inside = abs(err_sweep) le 0.25
+let x = vecmin(inside*v(iref) + (1 - inside)*10)
+set vpin_min_v = "$&x"
+let x = vecmax(inside*v(iref))
+set vpin_max_v = "$&x"
+alter rforce = 1e12
+
+* ---------------------------------------------------------------------------
+* Source output resistance, ideal 16 uA feed with RSRC across it
+* ---------------------------------------------------------------------------
+alter vnorton dc = $vpin_v
+set rsrc_min_kohm = -1
+foreach r 1e9 1e8 1e7 1e6 1e5 1e4 1e3
+  alter rsrc = $r
+  op
+  let e = 100*((i(vrbl0) - i(vrbl))/16/(i(vpinm)/$nports) - 1)
+  echo "rsrc $r Ohm: iu_err_pct $&e"
+  if abs(e) le 0.25
+    let x = $r/1e3
+    set rsrc_min_kohm = "$&x"
+  end
 end
-let fc0_mhz = ac2.fc0/1e6
-let fc16_mhz = fc16/1e6
-print pm_deg pm0_deg pm16_deg fc0_mhz fc16_mhz op2.op_check_mv
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+echo "iu_ua = $iu_ua"
+echo "iu_err_pct = $iu_err_pct"
+echo "istand_err_pct = $istand_err_pct"
+echo "ipin_ua = $ipin_ua"
+echo "vpin_v = $vpin_v"
+echo "headroom_v = $headroom_v"
+echo "vf_v = $vf_v"
+echo "vrwl_v = $vrwl_v"
+echo "nbias_ua = $nbias_ua"
+echo "replica_ua = $replica_ua"
+echo "startup_gate_v = $startup_gate_v"
+echo "startup_na = $startup_na"
+echo "source_rout_mohm = $source_rout_mohm"
+echo "vpin_min_v = $vpin_min_v"
+echo "vpin_max_v = $vpin_max_v"
+echo "rsrc_min_kohm = $rsrc_min_kohm"
 .endc
 .end

@@ -360,12 +360,12 @@ C {devices/lab_pin.sym} -20 2300 0 0 {name=l259 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 20 2330 0 1 {name=l260 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 2300 0 1 {name=l261 sig_type=std_logic lab=VSS}
 T {diode of the start-up currents} 60 2340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2300 0 0 {name=MST model=nfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 W=0.84 L=4 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2300 0 0 {name=MST model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 W=0.42 L=8 nf=1}
 C {devices/lab_pin.sym} 420 2270 0 1 {name=l262 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 380 2300 0 0 {name=l263 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 420 2330 0 1 {name=l264 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 2300 0 1 {name=l265 sig_type=std_logic lab=VSS}
-T {comparator tail, twice MSB} 460 2340 0 0 0.2 0.2 {}
+T {comparator tail, half of MSB} 460 2340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2300 0 0 {name=MSA model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 W=1 L=1 nf=1}
 C {devices/lab_pin.sym} 820 2270 0 1 {name=l266 sig_type=std_logic lab=SUB}
 C {devices/lab_pin.sym} 780 2300 0 0 {name=l267 sig_type=std_logic lab=IREF}

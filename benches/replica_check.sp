@@ -130,7 +130,11 @@ let err_sweep = 100*((i(vrbl0) - i(vrbl))/16/(i(vpinm)/$nports) - 1)
 let inside = abs(err_sweep) le 0.25
 let x = vecmin(inside*v(iref) + (1 - inside)*10)
 set vpin_min_v = "$&x"
+* The sweep ends with V_F at VDD, so the upper end is at least VDD.
 let x = vecmax(inside*v(iref))
+if x gt $vdd_v
+  let x = $vdd_v
+end
 set vpin_max_v = "$&x"
 alter rforce = 1e12
 

@@ -419,7 +419,7 @@ C {devices/lab_pin.sym} 1620 2530 0 1 {name=l298 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1580 2500 0 0 {name=l299 sig_type=std_logic lab=SUP}
 C {devices/lab_pin.sym} 1620 2470 0 1 {name=l300 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 2500 0 1 {name=l301 sig_type=std_logic lab=VDD}
-T {1.5 to 6 uA into the OTA output while SUP is low} 1660 2540 0 0 0.2 0.2 {}
+T {3 to 7 uA into the OTA output while SUP is low} 1660 2540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2500 0 0 {name=MT model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
 C {devices/lab_pin.sym} 2020 2470 0 1 {name=l302 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1980 2500 0 0 {name=l303 sig_type=std_logic lab=NBIAS}

@@ -90,8 +90,10 @@ main: all
 # backend-check   the back end alone converts a 15 uA bench current: count,
 #                 packet charge, C_INT at the release and the V_INT peak
 # dump-loop       phase margin of the dump loop at 4 and 20 uA
+# replica-check   unit and standing current against the IREF pin current,
+#                 pin voltage, V_F, NBIAS and the IREF compliance sweep
 
-CHECKS := seq-check backend-check dump-loop
+CHECKS := seq-check backend-check dump-loop replica-check
 .PHONY: $(CHECKS)
 
 $(CHECKS): all

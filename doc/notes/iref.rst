@@ -17,12 +17,11 @@ current that enters the pin, so the source may deliver less or more than
 16 uA at that voltage without any error in the unit current. The source must
 work with about 0.15 V between VDD and its output.
 
-A pfet source (the kit source of the benches: a 16 uA reference into a
-W=40 L=2 pfet diode, mirrored 1:1) runs near the edge of saturation at that
-headroom. It delivers 14.9 to 15.2 uA instead of 16 uA, and its output
-resistance there is only 57 to 106 kOhm. Start-up needs no particular pin
-voltage, because the replica senses the pin against the V_F reference and
-never needs the pin above VDD.
+The kit source of the benches (a 16 uA reference into a W=200 L=4 pfet
+diode, mirrored into a 2 % wider pfet) delivers 15.88 to 15.99 uA at that
+headroom, with an output resistance of 0.17 to 0.31 MOhm. Start-up needs no
+particular pin voltage, because the replica senses the pin against the V_F
+reference and never needs the pin above VDD.
 
 2 Figures
 =========
@@ -31,8 +30,9 @@ The table below gives the pin in regulation with the kit source, and the
 range over which full scale holds. Full scale holds where the unit current
 stays within 0.25 % of the pin current divided by the number of ports,
 which is the unit current budget of the full-scale slope. Every figure
-comes from the replica_check bench on the schematic at commit 08b4b75, one
-nominal run a corner and range (no mismatch samples).
+comes from the replica_check bench on the schematic (`make replica-check`
+at each corner and range, signoff sim benches/checks.toml replica_check),
+one nominal run a corner and range with no mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -47,88 +47,88 @@ nominal run a corner and range (no mismatch samples).
      - Smallest source resistance
    * - tt
      - 16 uA
-     - 1.029 V
-     - 0.171 V
-     - 15.23 uA
-     - 104 kOhm
+     - 1.025 V
+     - 0.175 V
+     - 15.98 uA
+     - 306 kOhm
      - 0.54 V to VDD
      - 10 kOhm
    * - ss_cold
      - 16 uA
-     - 0.933 V
-     - 0.167 V
-     - 15.23 uA
-     - 106 kOhm
+     - 0.929 V
+     - 0.171 V
+     - 15.97 uA
+     - 307 kOhm
      - 0.41 V to VDD
      - 10 kOhm
    * - ff_hot
      - 16 uA
-     - 1.123 V
-     - 0.177 V
-     - 15.19 uA
-     - 95 kOhm
+     - 1.120 V
+     - 0.180 V
+     - 15.99 uA
+     - 288 kOhm
      - 0.72 to 1.29 V
      - 10 kOhm
    * - sf_cold
      - 16 uA
-     - 0.947 V
-     - 0.153 V
-     - 15.05 uA
-     - 74 kOhm
+     - 0.942 V
+     - 0.158 V
+     - 15.92 uA
+     - 224 kOhm
      - 0.50 V to VDD
-     - 10 kOhm
+     - 1 kOhm
    * - fs_hot
      - 16 uA
-     - 0.932 V
-     - 0.168 V
-     - 15.08 uA
-     - 76 kOhm
+     - 0.928 V
+     - 0.172 V
+     - 15.95 uA
+     - 241 kOhm
      - 0.44 V to VDD
-     - 1 kOhm
+     - 10 kOhm
    * - tt
      - 64 uA
-     - 1.031 V
-     - 0.169 V
-     - 15.20 uA
-     - 97 kOhm
+     - 1.027 V
+     - 0.173 V
+     - 15.98 uA
+     - 291 kOhm
      - 0.52 V to VDD
      - 1 kOhm
    * - ss_cold
      - 64 uA
-     - 0.937 V
-     - 0.163 V
-     - 15.19 uA
-     - 96 kOhm
+     - 0.932 V
+     - 0.168 V
+     - 15.96 uA
+     - 283 kOhm
      - 0.53 V to VDD
      - 1 kOhm
    * - ff_hot
      - 64 uA
-     - 1.127 V
-     - 0.173 V
-     - 15.15 uA
-     - 87 kOhm
+     - 1.123 V
+     - 0.177 V
+     - 15.97 uA
+     - 269 kOhm
      - 0.63 V to VDD
      - 1 kOhm
    * - sf_cold
      - 64 uA
-     - 0.950 V
-     - 0.150 V
-     - 14.99 uA
-     - 67 kOhm
+     - 0.945 V
+     - 0.155 V
+     - 15.90 uA
+     - 207 kOhm
      - 0.48 V to VDD
      - 1 kOhm
    * - fs_hot
      - 64 uA
-     - 0.944 V
-     - 0.157 V
-     - 14.88 uA
-     - 57 kOhm
+     - 0.941 V
+     - 0.159 V
+     - 15.88 uA
+     - 172 kOhm
      - 0.65 V to VDD
      - 1 kOhm
 
 Over all corners and both ranges, full scale therefore holds for a pin
 voltage from 0.72 V up to VDD - 0.01 V and for any source resistance of at
-least 10 kOhm. The pin in regulation lies 0.150 to 0.177 V below VDD.
+least 10 kOhm. The pin in regulation lies 0.155 to 0.180 V below VDD.
 
 3 Measurement
 =============
@@ -150,6 +150,5 @@ three steps:
   changes the impedance of the source and not its current. The resistor is
   stepped from 1 GOhm down to 1 kOhm by decades.
 
-The bench is not listed in signoff/beryl.toml. It runs through signoff sim
-with a configuration that includes signoff/beryl.toml and adds one
-``[[bench]]`` entry for benches/replica_check.sp.
+The bench runs outside CI through benches/checks.toml, which includes
+signoff/beryl.toml and adds the single-block design checks.

@@ -30,9 +30,9 @@ The table below gives the pin in regulation with the kit source, and the
 range over which full scale holds. Full scale holds where the unit current
 stays within 0.25 % of the pin current divided by the number of ports,
 which is the unit current budget of the full-scale slope. Every figure
-comes from the replica_check bench on the schematic (`make replica-check`
-at each corner and range, signoff sim benches/checks.toml replica_check),
-one nominal run a corner and range with no mismatch samples.
+comes from the replica_check bench on the schematic (``signoff sim
+benches/checks.toml replica_check --corner C --at range64=R``), one nominal
+run a corner and range with no mismatch samples.
 
 .. list-table::
    :header-rows: 1

@@ -44,7 +44,7 @@ vf_step_release_v 0.117 to 0.213 V (16 uA range) and 0.094 to 0.179 V
 (64 uA range) at tt. The stability rows hold 69.3 to 77.9 deg.
 
 4 Fixed tail of 6 uA (extracted core)
-------------------------------------
+-------------------------------------
 
 The servo of attempt 3 with the fixed part of the tail (M5) three times
 wider. From here on every figure is from the extracted core with the other
@@ -107,6 +107,21 @@ check met, but the margin at tt fell to 56.2 deg, because at tt SRV sits
 only 0.25 V below VDD and MJ5 already limits the cancellation. At
 W = 160 um tt gave 60.0 deg and fs_hot failed the output check again
 (5.02 uA). The servo of attempt 3 was restored (commit ba10166).
+
+7 Servo of attempt 3 on the extracted core
+------------------------------------------
+
+Commit ba10166. Runs marked (m) include the replica with its range kick on
+V_RWL (merge 09058ba).
+
+``signoff sim signoff/beryl.toml convert --corner CORNER --at range64=R -j 1``
+``signoff sim signoff/beryl.toml fullscale --corner CORNER --at range64=R -j 1``
+
+release_vf is 0.178 V (tt, 16 uA range), 0.154 V (tt, 64 uA), 0.141 V
+(sf_cold, 64 uA) and 0.167 V (fs_hot, 64 uA, m). step_release_vf over ten
+samples (m) is 0.108 to 0.234 V (tt, 16 uA) and 0.134 to 0.205 V (tt,
+64 uA), with the lowest samples at 0.072 and 0.121 V at sf_cold and 0.071
+and 0.105 V at fs_hot.
 
 Analysis
 --------

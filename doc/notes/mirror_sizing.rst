@@ -148,3 +148,50 @@ Its output stage cannot reach that, and V_F settles at 0.115 V there
 (stability run, fs_hot). A standard-threshold unit moves G to 0.07 to 0.63 V
 over the corners, but its gate charge goes mostly to the channel and the zin
 run at tt gives 1368 Ohm. See the failure note on the well servo's reach.
+
+5 Results on the extracted core
+===============================
+
+The figures below are from the extracted core with the other blocks as
+schematics, run with `signoff sim` at the servo of commit ba10166 (the
+servo of section 3). Runs marked (m) include the replica with its range
+kick on V_RWL (merge 09058ba), the others the replica before it. The
+fullscale runs carry the row's ten mismatch samples.
+
+=============== ================================== ============================ ==============
+Row             Run                                Figure                       Limit
+=============== ================================== ============================ ==============
+stability       stability, tt, 16 uA               68.0 deg (well, 92 kHz)      60 deg
+stability       stability, ss_cold, 16 uA          68.5 deg                     60 deg
+stability       stability, sf_cold, 16 uA          70.3 deg                     60 deg
+stability       stability, ff_hot, 16 uA           69.9 deg                     60 deg
+stability       stability, fs_hot, 16 uA           79.0 deg                     60 deg
+stability       stability, tt, 64 uA               73.0 deg                     60 deg
+input_impedance zin, tt, 64 uA                     818 Ohm                      1 kOhm
+input_impedance zin, ss_cold, 64 uA                743 Ohm                      1 kOhm
+input_impedance zin, ff_hot, 64 uA                 950 Ohm                      1 kOhm
+input_impedance zin, sf_cold, 64 uA                726 Ohm                      1 kOhm
+input_impedance zin, fs_hot, 64 uA                 1519 Ohm                     1 kOhm
+output_window   outz, tt, 1.1 V                    0.20 %                       0.5 %
+output_window   outz, fs_hot, 1.1 V                0.24 %                       0.5 %
+forward_bias    sweep, tt, 16 / 64 uA              0.207 / 0.213 V              0.3 V
+forward_bias    sweep, 64 uA, four corners         0.184 to 0.215 V             0.3 V
+inl             sweep, tt, 16 / 64 uA              0.065 / 0.006 LSB            0.5 LSB
+inl             sweep, 64 uA, four corners         0.005 to 0.015 LSB           0.5 LSB
+release_vf      convert, tt, 16 / 64 uA            0.178 / 0.154 V              0.15 to 0.21 V
+release_vf      convert, sf_cold, 64 uA            0.141 V                      0.15 to 0.21 V
+release_vf      convert, fs_hot, 64 uA (m)         0.167 V                      0.15 to 0.21 V
+step_release_vf fullscale, tt, 16 uA (m)           0.108 to 0.234 V             0.15 to 0.21 V
+step_release_vf fullscale, tt, 64 uA (m)           0.134 to 0.205 V             0.15 to 0.21 V
+step_release_vf fullscale, sf_cold, 16 / 64 uA (m) 0.072 / 0.121 V lowest       0.15 to 0.21 V
+step_release_vf fullscale, fs_hot, 16 / 64 uA (m)  0.071 / 0.105 V lowest       0.15 to 0.21 V
+fullscale       fullscale, tt, 16 / 64 uA (m)      9.0 to 12.0 / -0.7 to 1.3 %  2 %
+fullscale       fullscale, sf_cold, 16 / 64 uA (m) 10.8 to 13.4 / -1.5 to 1.5 % 2 %
+fullscale       fullscale, fs_hot, 16 / 64 uA (m)  1.5 to 3.6 / -1.1 to 1.0 %   2 %
+=============== ================================== ============================ ==============
+
+The four corners of the sweep rows are ss_cold, sf_cold, ff_hot and fs_hot.
+The forward bias is the largest of VDD, NA, NB and the sixteen extracted
+mid nodes of the units, each against RBL, and VDD and NB set it within
+2 mV. In the 64 uA range NB floats near VDD, so its forward bias follows
+V_F and peaks on the 0 to 16 cell step.

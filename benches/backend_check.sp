@@ -9,6 +9,10 @@
 .csparam vhalf = {vdd/2}
 .csparam iin_c = {iin}
 
+* C_INT at this corner, 20 units of 45 x 45 um
+.param cint_side = {45 - 0.025 + tol_m3*1e6}
+.csparam cint = {20*(camimc*cint_side*cint_side + cpmimc*4*cint_side)}
+
 * supplies and references
 vdd      vdd     0       {vdd}
 vdda     vdda    0       {vdd}
@@ -87,8 +91,9 @@ print plate_fwd_v
 let tend = 20n + 135*100n + 20n
 meas tran vint_end find v(xbe.v_int) at=$&tend
 meas tran charge_in integ i(vmeter) from=trelease to=$&tend
-let packet_pc = 1e12*(charge_in - 20p*(vint_end - vint_release))/count127
-print packet_pc
+let packet_pc = 1e12*(charge_in - cint*(vint_end - vint_release))/count127
+let cint_pf = 1e12*cint
+print cint_pf packet_pc
 
 * supply
 meas tran ivdd_avg avg i(vdda) from=trelease to=13.62u

@@ -1,0 +1,122 @@
+.. ---------------------------------------------------------------------------
+.. integrator_sizing.rst  hand sizing of C_INT, C_PK and the dump loop
+.. ---------------------------------------------------------------------------
+
+Integrator hand sizing
+======================
+
+1 Packet growth and C_INT
+-------------------------
+
+Each packet removes C_PK (VREF + V_A) from C_INT, where V_A is V_INT at the
+end of the transfer. V_A sits near V_TH - Q_PK / C_INT plus the ramp that
+C_INT has taken since the comparator saw V_TH: on average half a clock
+ramp of excess at the decision and about 0.6 of a ramp up to the transfer
+in the low half of the clock. The ramp is I_INT T / C_INT, so from 4 to
+20 uA the mean V_A rises by about 1.1 x 16 uA x 100 ns / C_INT, and the
+packet by that over VREF + V_A (about 1.38 V).
+
+A packet that grows linearly by g from 0 to 16 cells bends the code, and
+the 8-cell code falls 4 g LSB below the line through the end codes.
+
+The estimates below use this hand model and a clock-by-clock loop model of
+the same charge balance. The review's loop model found 9.5 % growth for
+the first cut at 20 pF, more than the hand model, so that figure scaled by
+20 pF / C_INT is given as well.
+
+=================  ==========  =============  ===============  ============
+C_INT              Hand model  Loop model     First cut scaled Code INL
+=================  ==========  =============  ===============  ============
+81.6 pF, tt        1.6 %       1.6 %          2.3 %            0.09 LSB
+72.2 pF, low MIM   1.8 %       1.7 %          2.6 %            0.11 LSB
+=================  ==========  =============  ===============  ============
+
+C_INT is 20 units of cap_mim_m3_1, 45 x 45 um (40 500 um2), each drawn as
+its own instance. The bottom plates are on VSS, so their parasitic loads
+nothing.
+
+The packet deck (backend_check with a Norton source of 4 and 20 uA in
+place of the mirror, schematic, C_PK of 29.9 x 29.9 um) measured the mean
+packet below. Both corners stay under the 3 % of the plan.
+
+=========  ===========  ===========  ========
+Corner     4 uA         20 uA        Growth
+=========  ===========  ===========  ========
+tt         2.492 pC     2.543 pC     2.06 %
+ff_hot     2.209 pC     2.258 pC     2.22 %
+=========  ===========  ===========  ========
+
+2 Reset level and start offset
+------------------------------
+
+C_INT starts each conversion at V_RST, and the first packet moves only
+once it has reached V_TH. That start offset, C_INT (V_TH - V_RST) / Q_PK,
+is a ratio of MIM capacitors and does not follow the MIM corner. The
+divider on VREF is now 40 units of res_high_po with V_RST at 21 units
+(0.4725 V) and V_TH at 22 units (0.495 V), so the gap is VREF / 40 =
+22.5 mV and the offset is 81.6 pF x 22.5 mV / 2.556 pC = 0.72 count. The
+string keeps its 2.8 uA.
+
+3 Packet capacitor
+------------------
+
+At 11 cells and tt, 74.4 counts with the 0.72-count offset need
+Q_PK = (15 uA x 12.8 us - 1.84 pC) / 75.12 = 2.556 pC. The mean V_A is
+about 0.48 V at 80 pF, so C_PK (VREF + V_A) alone asks for 1.852 pF. The
+first cut's packet deck (backend_check at tt, 15 uA) measured 2.604 pC
+with 1.883 pF and V_A near 0.45 V, 1.7 % above C_PK (VREF + V_A), which is
+the top plate's parasitic and the switches' charge. With that excess,
+C_PK is 1.81 pF, 29.9 x 29.9 um.
+
+The packet deck at tt then gave 2.527 pC at 15 uA (interpolated between
+its 4 and 20 uA runs), 1.1 % under the target, so C_PK was set to
+30.05 x 30.05 um (1.83 pF).
+
+4 Dump loop
+-----------
+
+The dump loop is a two-stage Miller amplifier whose output stage (MS)
+drives DUMP and, through the reset switch, C_INT. Its output pole is about
+gm_MS / C_INT. At 4 uA of output current MS carries 12 uA (the 8 uA
+standing current plus the output), so gm_MS is about 0.33 mS at 70 C and
+the pole falls from about 11 to about 3 Mrad/s when C_INT grows from 20 to
+92 pF (its high corner). Raising the standing current far enough to hold
+the first cut's crossover costs 10 to 17 uA.
+
+The loop is slowed and given lead in place of current:
+
+=================  ===========  ===========  ==========================
+Part               First cut    Now          Effect
+=================  ===========  ===========  ==========================
+C_C (Miller)       1.8 pF       3.6 pF       halves gm1 / C_C
+R_Z                40 kOhm      80 kOhm      zero 1 / (R_Z C_C) near 0.55 MHz, below the crossover
+Standing current   8 uA         8 uA         unchanged
+Tail               3 uA         3 uA         unchanged
+=================  ===========  ===========  ==========================
+
+The zero sits below the crossover and adds its lead where the output pole
+takes its lag. The closed loop then settles with a time constant of about
+0.2 us, so an error of 55 mV at the start of the reset (V_INT one packet
+above V_TH) is inside 10 mV within about 0.35 us of the 0.9 us that LATCH
+and SETTLE leave. The larger C_INT also divides every current transient
+on DUMP by four.
+
+No current was added, so the loop takes nothing from the well servo's
+tracking tail and the power row is unchanged by it.
+
+The dump loop deck (dump_loop, schematic, C_INT lifted to its high corner)
+gave the phase margins below before the column's stability bench was run.
+
+=========  ===============  ================
+Corner     4 uA             20 uA
+=========  ===============  ================
+tt         84.3 deg         94.8 deg
+ff_hot     72.7 deg         81.5 deg
+sf_cold    89.7 deg         108.7 deg
+fs_hot     114.7 deg        135.2 deg
+=========  ===============  ================
+
+At ss_cold the loop gain stays near 0 dB from 1 to 10 MHz with a phase of
+-35 to -65 degrees, because the res_high corner moves the lead zero down,
+so the crossing that the deck reports lies between 3.7 and 12 MHz with
+more than 115 degrees of margin.

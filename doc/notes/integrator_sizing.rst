@@ -70,7 +70,10 @@ C_PK is 1.81 pF, 29.9 x 29.9 um.
 
 The packet deck at tt then gave 2.527 pC at 15 uA (interpolated between
 its 4 and 20 uA runs), 1.1 % under the target, so C_PK was set to
-30.05 x 30.05 um (1.83 pF).
+30.05 x 30.05 um (1.83 pF). The whole column, though, delivers 2 to 3 %
+less than the bench reference (see the failure note on the code centre),
+and C_PK is now 29.65 x 29.65 um (1.78 pF), centred on the column. The
+convert bench (schematic, tt) reads COUNT 74, 10.8 LSB, in both ranges.
 
 4 Dump loop
 -----------

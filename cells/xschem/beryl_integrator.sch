@@ -131,12 +131,12 @@ C {devices/lab_pin.sym} 1980 700 0 0 {name=l53 sig_type=std_logic lab=DMPSB}
 C {devices/lab_pin.sym} 2020 670 0 1 {name=l54 sig_type=std_logic lab=DUMP}
 C {devices/lab_pin.sym} 2020 700 0 1 {name=l55 sig_type=std_logic lab=VDD}
 T {same as the integrate path} 2060 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MRN model=nfet_01v8_lvt spiceprefix=X ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 W=40 L=0.15 nf=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MRN model=nfet_01v8_lvt spiceprefix=X ad=23.2 as=24.65 pd=169.3 ps=179.9 nrd=0.001812 nrs=0.001812 W=160 L=0.15 nf=32}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l56 sig_type=std_logic lab=V_INT}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l57 sig_type=std_logic lab=RSTS}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l58 sig_type=std_logic lab=DUMP}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l59 sig_type=std_logic lab=VSS}
-T {barely above threshold at ss_cold, so wide} 60 940 0 0 0.2 0.2 {}
+T {little overdrive at ss_cold with DUMP near 0.47 V, so wide for C_INT to follow DUMP within SETTLE} 60 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=MRP model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 W=8 L=0.35 nf=2}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l60 sig_type=std_logic lab=V_INT}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l61 sig_type=std_logic lab=RSTSB}

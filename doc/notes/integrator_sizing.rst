@@ -105,7 +105,11 @@ and SETTLE leave. The larger C_INT also divides every current transient
 on DUMP by four.
 
 No current was added, so the loop takes nothing from the well servo's
-tracking tail and the power row is unchanged by it.
+tracking tail and no device was added to the servo.
+
+C_INT joins DUMP through the reset switch MRN, whose source sits at
+V_RST. The higher V_RST leaves it little overdrive at ss_cold, so it is
+160 um wide (failure note: C_INT reset switch at ss_cold).
 
 The dump loop deck (dump_loop, schematic, C_INT lifted to its high corner)
 gave the phase margins below before the column's stability bench was run.
@@ -123,3 +127,38 @@ At ss_cold the loop gain stays near 0 dB from 1 to 10 MHz with a phase of
 -35 to -65 degrees, because the res_high corner moves the lead zero down,
 so the crossing that the deck reports lies between 3.7 and 12 MHz with
 more than 115 degrees of margin.
+
+5 Results
+---------
+
+The column benches give the figures below (schematic, one run each, no
+mismatch samples, C_PK of 29.65 x 29.65 um). The startup, codes and power
+runs were made with the reset switch at 40 um, before it was widened.
+
+The codes bench converts 16 cells after idle, 0 cells after 16 and 8 cells
+after 0, at tt.
+
+=========  ==========  ==========  ===========  =========
+Range      0 cells     8 cells     16 cells     Code INL
+=========  ==========  ==========  ===========  =========
+16 uA      20 (0.0)    59 (7.8)    98 (15.6)    0.0 LSB
+64 uA      21 (0.2)    60 (8.0)    99 (15.8)    0.0 LSB
+=========  ==========  ==========  ===========  =========
+
+The startup bench holds C_INT after a range change with 16 cells. Its
+error at the end of SETTLE is listed for the 64 to 16 uA change (16 uA
+range) and the reverse (64 uA range).
+
+=========  ===========  ===========
+Corner     16 uA        64 uA
+=========  ===========  ===========
+tt         +5.0 mV      -3.5 mV
+ss_cold    -2.5 mV      -4.6 mV
+ff_hot     +3.9 mV      -1.9 mV
+sf_cold    -3.7 mV      -8.5 mV
+fs_hot     -1.7 mV      -6.1 mV
+=========  ===========  ===========
+
+The power bench gives 247.2 uW at tt in the 64 uA range with 16 cells,
+against 237.8 uW for the first cut. The dump loop draws the same current
+as before, and the difference was not traced to a block here.

@@ -128,16 +128,15 @@ integrator changes, so that point is not a figure of the integrator.
 ----------------
 
 The convert bench gives the codes below (schematic, one run each, no
-mismatch samples, C_PK of 29.65 x 29.65 um). The tt runs were made with
-the reset switch at 40 um, and the corner runs with it at 160 um. V_INT
-stays inside its 0.35 to 0.70 V window, and the packet plates stay under
+mismatch samples, C_PK of 29.65 x 29.65 um, reset switch of 160 um).
+V_INT stays inside its 0.35 to 0.70 V window, and the packet plates stay under
 0.3 V of forward bias.
 
 =========  ========  =====  ========  ==============  ===========  ===========
 Corner     Range     COUNT  Code      Release error   V_INT peak   Plate bias
 =========  ========  =====  ========  ==============  ===========  ===========
-tt         16 uA     74     10.8 LSB  +4.5 mV         0.520 V      0.194 V
-tt         64 uA     74     10.8 LSB  -1.1 mV         0.522 V      0.190 V
+tt         16 uA     74     10.8 LSB  +6.1 mV         0.520 V      0.190 V
+tt         64 uA     74     10.8 LSB  -0.6 mV         0.522 V      0.190 V
 ss_cold    16 uA     64     8.8 LSB   -1.0 mV         0.518 V      0.075 V
 ff_hot     64 uA     84     12.8 LSB  0.0 mV          0.526 V      0.260 V
 =========  ========  =====  ========  ==============  ===========  ===========

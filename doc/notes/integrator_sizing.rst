@@ -133,7 +133,32 @@ more than 115 degrees of margin.
 
 The column benches give the figures below (schematic, one run each, no
 mismatch samples, C_PK of 29.65 x 29.65 um). The startup, codes and power
-runs were made with the reset switch at 40 um, before it was widened.
+runs were made with the reset switch at 40 um, before it was widened, and
+the stability runs with it at 160 um.
+
+The stability bench holds C_INT at its high MIM corner at every corner
+and gives the dump loop's margin at 4 and 20 uA. The last column is the
+bench's pm_deg, the worst of all its loops.
+
+=========  ========  ==========  ==========  ==========
+Corner     Range     4 uA        20 uA       pm_deg
+=========  ========  ==========  ==========  ==========
+tt         16 uA     77.0 deg    88.5 deg    66.4 deg
+tt         64 uA     77.0 deg    84.6 deg    77.0 deg
+ss_cold    16 uA     105.1 deg   128.8 deg   70.0 deg
+ss_cold    64 uA     no value    no value    no value
+ff_hot     16 uA     69.3 deg    80.1 deg    68.6 deg
+ff_hot     64 uA     69.5 deg    79.6 deg    69.5 deg
+sf_cold    16 uA     79.4 deg    98.0 deg    75.5 deg
+sf_cold    64 uA     79.9 deg    98.6 deg    79.9 deg
+fs_hot     16 uA     86.1 deg    103.8 deg   77.1 deg
+fs_hot     64 uA     86.5 deg    104.3 deg   79.5 deg
+=========  ========  ==========  ==========  ==========
+
+At ss_cold in the 64 uA range the bench's operating point with 16 cells
+gives a mirror output of 2.70 uA in place of 20 uA, so the bench prints an
+error and no margin. The same point gives 2.68 uA with the integrator of
+the first cut, so it is not set by the integrator.
 
 The codes bench converts 16 cells after idle, 0 cells after 16 and 8 cells
 after 0, at tt.

@@ -117,8 +117,11 @@ V_RWL (merge 09058ba).
 ``signoff sim signoff/beryl.toml convert --corner CORNER --at range64=R -j 1``
 ``signoff sim signoff/beryl.toml fullscale --corner CORNER --at range64=R -j 1``
 
-release_vf is 0.178 V (tt, 16 uA range), 0.154 V (tt, 64 uA), 0.141 V
-(sf_cold, 64 uA) and 0.167 V (fs_hot, 64 uA, m). step_release_vf over ten
+release_vf is 0.178 V (tt, 16 uA range), 0.154 V (tt, 64 uA), 0.175 V
+(sf_cold, 16 uA, m), 0.141 V (sf_cold, 64 uA), 0.138 V (fs_hot, 16 uA, m)
+and 0.167 V (fs_hot, 64 uA, m). The miss at fs_hot in the 16 uA range is
+the corner where G must sit close to VDD (failure note: Well servo reach
+at the fast pfet corners). step_release_vf over ten
 samples (m) is 0.108 to 0.234 V (tt, 16 uA) and 0.134 to 0.205 V (tt,
 64 uA), with the lowest samples at 0.072 and 0.121 V at sf_cold and 0.071
 and 0.105 V at fs_hot.

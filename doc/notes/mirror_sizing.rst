@@ -180,7 +180,9 @@ inl             sweep, tt, 16 / 64 uA              0.065 / 0.006 LSB            
 inl             sweep, 64 uA, four corners         0.005 to 0.015 LSB           0.5 LSB
 release_vf      convert, tt, 16 / 64 uA            0.178 / 0.154 V              0.15 to 0.21 V
 release_vf      convert, sf_cold, 64 uA            0.141 V                      0.15 to 0.21 V
+release_vf      convert, sf_cold, 16 uA (m)        0.175 V                      0.15 to 0.21 V
 release_vf      convert, fs_hot, 64 uA (m)         0.167 V                      0.15 to 0.21 V
+release_vf      convert, fs_hot, 16 uA (m)         0.138 V                      0.15 to 0.21 V
 step_release_vf fullscale, tt, 16 uA (m)           0.108 to 0.234 V             0.15 to 0.21 V
 step_release_vf fullscale, tt, 64 uA (m)           0.134 to 0.205 V             0.15 to 0.21 V
 step_release_vf fullscale, sf_cold, 16 / 64 uA (m) 0.072 / 0.121 V lowest       0.15 to 0.21 V
@@ -188,10 +190,17 @@ step_release_vf fullscale, fs_hot, 16 / 64 uA (m)  0.071 / 0.105 V lowest       
 fullscale       fullscale, tt, 16 / 64 uA (m)      9.0 to 12.0 / -0.7 to 1.3 %  2 %
 fullscale       fullscale, sf_cold, 16 / 64 uA (m) 10.8 to 13.4 / -1.5 to 1.5 % 2 %
 fullscale       fullscale, fs_hot, 16 / 64 uA (m)  1.5 to 3.6 / -1.1 to 1.0 %   2 %
+noise           noise, tt, 16 uA                   0.0009 LSB                   0.1 LSB
+power           power, tt, 64 uA (m)               230.5 uW                     250 uW
 =============== ================================== ============================ ==============
 
 The four corners of the sweep rows are ss_cold, sf_cold, ff_hot and fs_hot.
 The forward bias is the largest of VDD, NA, NB and the sixteen extracted
-mid nodes of the units, each against RBL, and VDD and NB set it within
-2 mV. In the 64 uA range NB floats near VDD, so its forward bias follows
+mid nodes of the units, each against RBL. VDD sets it in every run, with
+NB within 2 mV of it in the 64 uA range. In the 64 uA range NB floats near VDD, so its forward bias follows
 V_F and peaks on the 0 to 16 cell step.
+
+After the merge of the integrator (merge b34fcff) the stability runs in the
+16 uA range give 67.97 deg at tt (well loop, 92 kHz) and 84.1 deg at fs_hot
+(worst loop, the well loop at 111.1 deg), the same well loop as before.
+

@@ -206,10 +206,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=CC model=cap_mim_m3_1 spicepr
 C {devices/lab_pin.sym} 0 1270 0 0 {name=l103 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 0 1330 0 0 {name=l104 sig_type=std_logic lab=DUMP}
 T {3.6 pF Miller capacitor, bottom plate on the low side} 60 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1300 0 0 {name=CPK model=cap_mim_m3_1 spiceprefix=X W=29.65 L=29.65 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1300 0 0 {name=CPK model=cap_mim_m3_1 spiceprefix=X W=30.15 L=30.15 MF=1}
 C {devices/lab_pin.sym} 400 1270 0 0 {name=l105 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 400 1330 0 0 {name=l106 sig_type=std_logic lab=BOTTOM}
-T {1.78 pF, 74.4 counts at 11 cells and tt in the column with the start offset} 460 1340 0 0 0.2 0.2 {}
+T {1.84 pF, 74.4 counts at 11 cells and tt with 16.0 uA into IREF and the start offset} 460 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1300 0 0 {name=MTN model=nfet_01v8_lvt spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 W=16 L=0.15 nf=4}
 C {devices/lab_pin.sym} 820 1270 0 1 {name=l107 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l108 sig_type=std_logic lab=TOPI}

@@ -99,8 +99,10 @@ CHECKS := seq-check backend-check dump-loop replica-check
 $(CHECKS): all
 	signoff sim benches/checks.toml $(subst -,_,$@) --corner tt --out build/checks/$@ -j 1
 
-# The test command of CI: build, unit tests, whole sign-off, open items.
+# The test command of CI: build, unit tests, open items, then the whole
+# sign-off of the column and of the drawn mirror core.
 check: test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/beryl_mirror_core.toml
 	signoff run signoff/beryl.toml

@@ -23,7 +23,7 @@ or *margin* (a row is met with less margin than budgeted).
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Checked by
    * - R1
      - With G on a fixed diode bias, zero cells leave the input units at 1.3 U_T of V_SD, so INL is about 0.8 LSB, and 16 cells at 70 C need more than 0.3 V of forward bias.
      - blocking
@@ -104,7 +104,7 @@ bench that shows it.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Checked by
    * - S1
      - A change from the 64 uA to the 16 uA range at START puts up to 80 uA into the dump loop while V_RWL settles, and the well servo must move G by about 60 mV inside SETTLE.
      - limit
@@ -156,7 +156,7 @@ it. Where a row is still open, signoff/pending holds its best figure.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Checked by
    * - R14
      - Units at an inversion coefficient of about 4 put over 100 pF of G on the channel (zin 1.4 to 1.9 kOhm), give 2.5 MOhm at the output, and let the ratio move with current.
      - limit

@@ -21,13 +21,18 @@ def input_path(name):
     return path
 
 
-def read_rows(name):
-    """Numeric rows of a text file as (line number, values). Lines starting with # or * are comments."""
+def read_text(name):
+    """The path of an input file and its text."""
     path = input_path(name)
     try:
-        text = path.read_text()
+        return path, path.read_text()
     except OSError as error:
         raise InputError(f"cannot read {path}: {error.strerror or error}") from None
+
+
+def read_rows(name):
+    """Numeric rows of a text file as (line number, values). Lines starting with # or * are comments."""
+    path, text = read_text(name)
 
     rows = []
     for number, line in enumerate(text.splitlines(), 1):

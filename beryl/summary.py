@@ -5,7 +5,7 @@
 import argparse
 import re
 
-from beryl import InputError, input_path, run
+from beryl import InputError, read_text, run
 
 UNIT_UA = {0: 16, 1: 64}
 FIGURE  = re.compile(r"^\s*(count|code_lsb)\s*=\s*(\S+)\s*$")
@@ -13,12 +13,7 @@ FIGURE  = re.compile(r"^\s*(count|code_lsb)\s*=\s*(\S+)\s*$")
 
 def read_figures(name):
     """COUNT and the code in LSB from the echo lines of a convert run log, each printed once."""
-    path = input_path(name)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror or error}") from None
-
+    path, text = read_text(name)
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         match = FIGURE.match(line)

@@ -2,6 +2,8 @@
 # test_summary.py  tests of the main conversion's summary line
 # ---------------------------------------------------------------------------
 
+import pytest
+
 # support puts the project root on the path, so it comes first
 from support import CASES, assert_failed, run_module
 
@@ -35,21 +37,12 @@ def test_missing_log_fails(tmp_path):
                   "cannot read")
 
 
-def test_missing_code_fails(tmp_path):
-    path = log(tmp_path / "run.log", "count = 74\n")
-    assert_failed(command(path, "--corner", "tt", "--range64", "0", "--cells", "11"), "code_lsb")
-
-
-def test_garbled_count_fails(tmp_path):
-    path = log(tmp_path / "run.log", "count = seventy\ncode_lsb = 10.8\n")
-    assert_failed(command(path, "--corner", "tt", "--range64", "0", "--cells", "11"), "not a number")
-
-
-def test_count_printed_twice_fails(tmp_path):
-    path = log(tmp_path / "run.log", "count = 74\ncount = 75\ncode_lsb = 10.8\n")
-    assert_failed(command(path, "--corner", "tt", "--range64", "0", "--cells", "11"), "twice")
-
-
-def test_fractional_count_fails(tmp_path):
-    path = log(tmp_path / "run.log", "count = 74.5\ncode_lsb = 10.9\n")
-    assert_failed(command(path, "--corner", "tt", "--range64", "0", "--cells", "11"), "8-bit")
+@pytest.mark.parametrize("text, message", [
+    ("count = 74\n", "code_lsb"),
+    ("count = seventy\ncode_lsb = 10.8\n", "not a number"),
+    ("count = 74\ncount = 75\ncode_lsb = 10.8\n", "twice"),
+    ("count = 74.5\ncode_lsb = 10.9\n", "8-bit"),
+])
+def test_bad_log_fails(tmp_path, text, message):
+    path = log(tmp_path / "run.log", text)
+    assert_failed(command(path, "--corner", "tt", "--range64", "0", "--cells", "11"), message)

@@ -64,7 +64,7 @@ in LSB is COUNT / 5 - 4. The blocks and their sources are listed below.
 
 Every figure below comes from the whole run of the project's test command
 on a clean clone with an empty HOME (`.ci/run`, which runs `signoff run` on
-both configurations), RUN_COMMIT. The mirror core is simulated from its
+both configurations), on commit RUN_COMMIT. The mirror core is simulated from its
 extracted layout (Magic, capacitance only, fingers merged), every other
 block from its schematic netlist with junction areas and estimated wire
 loads. The tt columns give the typical corner (1.2 V, 27 C) in each range,
@@ -90,7 +90,7 @@ specification (tt, ss_cold, ff_hot, sf_cold and fs_hot).
 | V_RWL within 1 % after a range change (startup) | 0.8 us | 0.09 us | 0.12 us | 0.57 us, ff_hot, 64 uA | met |
 | C_INT error after a range change (startup) | 10 mV | 2.2 mV | 1.7 mV | 2.3 mV, ss_cold, 64 uA | met |
 | V_F at the release of QRST (convert) | 0.15 to 0.21 V | 0.177 V | 0.183 V | 0.138 V, fs_hot, 16 uA | open |
-| V_F at the release after the largest steps (fullscale) | 0.15 to 0.21 V | STEP_TT_16 | STEP_TT_64 | STEP_WORST | open |
+| V_F at the release after the largest steps (fullscale) | 0.15 to 0.21 V | 0.108 to 0.234 V | 0.134 to 0.205 V | 0.071 V, ss_cold, 16 uA | open |
 | Code INL of 0, 8 and 16 cells (codes) | 0.5 LSB | 0.2 LSB | 0.0 LSB | tt only | met |
 
 The last five rows belong to the project's own configuration. The model,
@@ -127,7 +127,9 @@ Single-block design checks run outside CI through `make seq-check`,
 Makefile states what each one shows. `make images` redraws
 `doc/img/beryl_mirror_core.png` from the GDS with `tools/layout_png.py`.
 
-CI_TIME_PARAGRAPH
+The last whole run of `.ci/run` on a clean clone with an empty HOME, on
+commit RUN_COMMIT, took RUN_MINUTES minutes on 8 cores. It ended SIGNOFF PASS for
+`signoff/beryl_mirror_core.toml` and SIGNOFF OPEN for `signoff/beryl.toml`.
 
 ### 3.1 IREF pin
 

@@ -12,8 +12,9 @@ First-cut mirror figures on the repaired benches
 The mirror benches (sweep, fullscale, zin and outz) no longer drive the
 bitline from an ideal current. They share benches/frontend.inc, which holds
 the real beryl_array with every row written to 1, the replica, and a kit pfet
-current source on IREF (benches/iref_source.inc, an ideal 16 uA into a
-W=40 L=2 pfet diode mirrored into the pin). RANGE and QRST reach the mirror
+current source on IREF (benches/iref_source.inc, at the time of these runs
+an ideal 16 uA into a W=40 L=2 pfet diode mirrored into the pin, which
+delivered about 15.2 uA; it was later sized to deliver 16.0 uA). RANGE and QRST reach the mirror
 through kit buffers, and the activations step the cells through ACT.
 
 Each reading starts from the worst previous state, follows 8 clocks of SETTLE

@@ -71,6 +71,7 @@ test: all logic-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/beryl_mirror_core.toml
 	signoff run signoff/beryl.toml
 
 # Main job: the convert bench at tt, 16 uA range. Its second conversion
@@ -104,5 +105,4 @@ $(CHECKS): all
 check: test
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/beryl_mirror_core.toml
-	signoff run signoff/beryl.toml
+	$(MAKE) --no-print-directory signoff

@@ -17,22 +17,7 @@ rqrst  qrstin  qrst 1k
 
 * Activations, every row together
 vact   act_s   0 pwl(0 0 {tstep+10n} 0 {tstep+11n} {vdd})
-ract0  act_s act0  1k
-ract1  act_s act1  1k
-ract2  act_s act2  1k
-ract3  act_s act3  1k
-ract4  act_s act4  1k
-ract5  act_s act5  1k
-ract6  act_s act6  1k
-ract7  act_s act7  1k
-ract8  act_s act8  1k
-ract9  act_s act9  1k
-ract10 act_s act10 1k
-ract11 act_s act11 1k
-ract12 act_s act12 1k
-ract13 act_s act13 1k
-ract14 act_s act14 1k
-ract15 act_s act15 1k
+.include activations.inc
 
 * Integrator node stepped 0.5, 0.3, 0.5, 0.7 V through 100 Ohm, 1 us a step
 vint  vintin 0 pwl(0 0.5 3.5u 0.5 3.51u 0.3 4.5u 0.3 4.51u 0.5 5.5u 0.5 5.51u 0.7 6.5u 0.7)

@@ -52,7 +52,7 @@ def parse_mos(words, where):
 
 
 def merge(text, source="netlist"):
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for number_, line in enumerate(text.splitlines(), 1):
         words = line.split()
         device = parse_mos(words, f"{source}:{number_}") if words and words[0][0] in "Xx" else None
@@ -64,7 +64,6 @@ def merge(text, source="netlist"):
         if key not in groups:
             groups[key] = {"name": words[0], "drain": drain, "source": source_net, "count": 0,
                            "sizes": dict.fromkeys(SIZES, 0.0), "l": sizes["l"]}
-            order.append(key)
             out.append(key)
         group = groups[key]
         swapped = drain != group["drain"]

@@ -64,7 +64,7 @@ in LSB is COUNT / 5 - 4. The blocks and their sources are listed below.
 
 Every figure below comes from the whole run of the project's test command
 on a clean clone with an empty HOME (`.ci/run`, which runs `signoff run` on
-both configurations), on commit 69887f2. The mirror core is simulated from its
+both configurations), on commit 618a505. The mirror core is simulated from its
 extracted layout (Magic, capacitance only, fingers merged), every other
 block from its schematic netlist with junction areas and estimated wire
 loads. The tt columns give the typical corner (1.2 V, 27 C) in each range,
@@ -128,7 +128,7 @@ Makefile states what each one shows. `make images` redraws
 `doc/img/beryl_mirror_core.png` from the GDS with `tools/layout_png.py`.
 
 The last whole run of `.ci/run` on a clean clone with an empty HOME, on
-commit 69887f2, took 16.6 minutes on 8 cores. It ended SIGNOFF PASS for
+commit 618a505, took 16.6 minutes on 8 cores. It ended SIGNOFF PASS for
 `signoff/beryl_mirror_core.toml` and SIGNOFF OPEN for `signoff/beryl.toml`.
 
 ### 3.1 IREF pin

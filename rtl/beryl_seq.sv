@@ -3,15 +3,20 @@
 // ---------------------------------------------------------------------------
 
 module beryl_seq (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic       dec,
-    output logic       qrst,
-    output logic       rst_int,
-    output logic       integrate,
-    output logic       done,
-    output logic [7:0] count
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        dec,
+    input  logic        range_in,
+    input  logic [15:0] act_in,
+    output logic        qrst,
+    output logic        rst_int,
+    output logic        integrate,
+    output logic        done,
+    output logic        overflow,
+    output logic [7:0]  count,
+    output logic        range_q,
+    output logic [15:0] act_q
 );
 
     // -----------------------------------------------------------------------
@@ -25,12 +30,14 @@ module beryl_seq (
 
     localparam logic [6:0] SETTLE_LAST    = 7'd7;     // 8 clocks
     localparam logic [6:0] INTEGRATE_LAST = 7'd127;   // 128 clocks
+    localparam logic [7:0] COUNT_FULL     = 8'd128;   // every decision 1
 
     logic [1:0] state;
     logic [1:0] state_next;
     logic [6:0] clocks;
     logic [7:0] ones;
     logic [7:0] ones_next;
+    logic       taken;
 
     // -----------------------------------------------------------------------
     // Next state
@@ -48,9 +55,19 @@ module beryl_seq (
         endcase
     end
 
+    assign taken = (state == IDLE || state == LATCH) && state_next == SETTLE;
+
     // The decision of each INTEGRATE clock is counted at the edge that ends
-    // it, so the 128th lands on the edge into LATCH.
-    assign ones_next = (state == INTEGRATE) ? ones + {7'd0, dec} : 8'd0;
+    // it, so the 128th lands on the edge into LATCH. A latch left set in
+    // SETTLE is never counted.
+    always_comb begin
+        if (state != INTEGRATE)
+            ones_next = 8'd0;
+        else if (ones == COUNT_FULL)
+            ones_next = ones;
+        else
+            ones_next = ones + {7'd0, dec};
+    end
 
     // -----------------------------------------------------------------------
     // Registers
@@ -62,10 +79,13 @@ module beryl_seq (
             clocks    <= 7'd0;
             ones      <= 8'd0;
             count     <= 8'd0;
+            overflow  <= 1'b0;
             qrst      <= 1'b1;
             rst_int   <= 1'b1;
             integrate <= 1'b0;
             done      <= 1'b0;
+            range_q   <= 1'b0;
+            act_q     <= 16'd0;
         end else begin
             state <= state_next;
 
@@ -78,11 +98,18 @@ module beryl_seq (
             if (state_next == LATCH)
                 count <= ones_next;
 
-            // outputs to the analog blocks
+            // inputs of the analog blocks, held from START to START
+            if (taken) begin
+                range_q <= range_in;
+                act_q   <= act_in;
+            end
+
+            // controls of the analog blocks
             qrst      <= state_next != INTEGRATE;
             rst_int   <= state_next != INTEGRATE;
             integrate <= state_next == INTEGRATE;
             done      <= state_next == LATCH;
+            overflow  <= state_next == LATCH && ones_next == COUNT_FULL;
         end
     end
 

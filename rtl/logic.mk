@@ -8,7 +8,7 @@ LOGIC_DIR  := build/logic
 LOGIC_RTL  := rtl/beryl_seq.sv
 LOGIC_FLAGS = -g2012 -Wall -Wno-timescale
 
-.PHONY: logic logic-test
+.PHONY: logic logic-test logic-reset
 
 logic: $(LOGIC_DIR)/beryl_seq_cosim.vvp
 
@@ -31,4 +31,15 @@ $(LOGIC_DIR)/tb_beryl_seq.vvp: rtl/tb_beryl_seq.sv $(LOGIC_RTL)
 	$(IVERILOG) $(LOGIC_FLAGS) -s tb_beryl_seq -o $@ $^
 
 logic-test: $(LOGIC_DIR)/tb_beryl_seq.vvp
+	$(VVP) -n $<
+
+# ---------------------------------------------------------------------------
+# Reset test
+# ---------------------------------------------------------------------------
+
+$(LOGIC_DIR)/tb_beryl_seq_reset.vvp: rtl/tb_beryl_seq_reset.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(LOGIC_FLAGS) -s tb_beryl_seq_reset -o $@ $^
+
+logic-reset: $(LOGIC_DIR)/tb_beryl_seq_reset.vvp
 	$(VVP) -n $<

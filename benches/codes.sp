@@ -33,7 +33,9 @@ rrange range_source range 1k
 * 16 cells after idle (START seen at 250 ns, DONE at 13.95 us), 0 cells
 * after 16, then 8 cells after 0. Each later START is held through the LATCH
 * clock of the conversion before, so it starts on that DONE edge. The
-* activations change with START, as RANGE and ACT are sampled there.
+* activations change with START, as RANGE and ACT are sampled there. Until
+* the first START the logic holds its reset state of 0 cells in the 16 uA
+* range, so the first conversion in the 64 uA range also changes range.
 vstart start_source 0 pwl(0 0 180n 0 181n {vdd} 280n {vdd} 281n 0
 +      13.98u 0 13.981u {vdd} 14.08u {vdd} 14.081u 0
 +      27.78u 0 27.781u {vdd} 27.88u {vdd} 27.881u 0)

@@ -23,9 +23,11 @@ rrst   rst_source rst_n 1k
 vwwl   wwl_source 0 pwl(0 {vdd} 140n {vdd} 141n 0)
 rwwl   wwl_source wwl 1k
 
-* First conversion: 16 cells in the other range, START seen at 250 ns.
+* First conversion: 16 cells in the other range, taken at START (250 ns)
+* from the reset state of the logic, 0 cells in the 16 uA range.
 * At its DONE (13.95 us) RANGE and the activations change, and START is held
-* through the LATCH clock, so the second conversion starts on the DONE edge.
+* through the LATCH clock, so the second conversion takes them on the edge
+* that ends DONE (14.05 us).
 .param first = {1 - range64}
 vrange range_source 0 pwl(0 {first*vdd} 13.98u {first*vdd} 13.981u {range64*vdd})
 rrange range_source range 1k

@@ -26,6 +26,8 @@ rrst   rst_source rst_n 1k
 vwwl   wwl_source 0 pwl(0 {vdd} 140n {vdd} 141n 0)
 rwwl   wwl_source wwl 1k
 
+* The logic holds 0 cells in the 16 uA range from reset until it takes RANGE
+* and the activations at START (250 ns).
 vrange range_source 0 {range64*vdd}
 rrange range_source range 1k
 vstart start_source 0 pwl(0 0 180n 0 181n {vdd} 280n {vdd} 281n 0)
@@ -62,12 +64,15 @@ rwblb wblb_source wblb 1k
 .control
 set num_threads=1
 save vdd vrefin#branch vdd#branch v.xiref.vpin#branch
-tran 2n 4.1u
+tran 2n 8.1u
 
-* Twenty clocks of INTEGRATE, from the tenth
-meas tran supply_current avg i(vdd)    from=2.05u to=4.05u
-meas tran vref_current   avg i(vrefin) from=2.05u to=4.05u
-meas tran iref_current   avg i(v.xiref.vpin) from=2.05u to=4.05u
+* Twenty clocks of INTEGRATE, from the 51st
+* The window opens 5.8 us after START, to leave out the settling of the bias
+* and mirror from the range change there (under 4 us at tt in the startup
+* bench).
+meas tran supply_current avg i(vdd)    from=6.05u to=8.05u
+meas tran vref_current   avg i(vrefin) from=6.05u to=8.05u
+meas tran iref_current   avg i(v.xiref.vpin) from=6.05u to=8.05u
 let power_uw = -1e6 * (v(vdd)[0] * (supply_current - iref_current) + 0.9 * vref_current)
 echo "power_uw = $&power_uw"
 .endc

@@ -1,0 +1,82 @@
+# ---------------------------------------------------------------------------
+# spice.py  block decks at a sign-off corner, and their figures
+# ---------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+from beryl import InputError
+
+ROOT    = Path(__file__).resolve().parents[1]
+NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE  = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+RANGE   = re.compile(r"^\.param\s+range64\s*=.*$", re.MULTILINE)
+
+
+def figures(text):
+    """Every 'name = number' line of an ngspice log; a name printed twice must agree."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.group(1), float(match.group(2))
+        if name in found and found[name] != value:
+            raise InputError(f"{name} is printed twice with different values")
+        found[name] = value
+    return found
+
+
+def require(found, names, what):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise InputError(f"{what} printed no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def header(path, range64=None):
+    """The corner's header, with the range parameter set where it is given."""
+    text = Path(path).read_text()
+    if range64 is None:
+        return text
+    if not RANGE.search(text):
+        raise InputError(f"{path} sets no range64")
+    return RANGE.sub(f".param range64={range64}", text)
+
+
+def deck(deck_path, header_text, netlist_path, root=ROOT):
+    """A bench deck made whole: its title, the corner, the cells and its body."""
+    deck_path = Path(deck_path)
+    lines = deck_path.read_text().splitlines()
+    if not lines:
+        raise InputError(f"{deck_path} is empty")
+
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            target = (deck_path.parent / match.group(1)).resolve()
+            line = f".include {target}"
+        body.append(line.replace("$ROOT", str(root)))
+
+    return "\n".join([lines[0], header_text.rstrip(), f".include {Path(netlist_path).resolve()}",
+                      *body, ""])
+
+
+def simulate(text, folder, name):
+    """Run one deck in its own folder and return the figures of its log."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    output = (folder / "run.log").read_text()
+    errors = [line for line in output.splitlines()
+              if line.startswith("Error") or "fatal" in line.lower()]
+    if done.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit status {done.returncode}"
+        raise InputError(f"{folder / 'run.log'}: the simulation failed: {first}")
+    return figures(output)

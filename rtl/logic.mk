@@ -8,7 +8,7 @@ LOGIC_DIR  := build/logic
 LOGIC_RTL  := rtl/beryl_seq.sv
 LOGIC_FLAGS = -g2012 -Wall -Wno-timescale
 
-.PHONY: logic logic-test logic-reset
+.PHONY: logic logic-test logic-reset logic-bench
 
 logic: $(LOGIC_DIR)/beryl_seq_cosim.vvp
 
@@ -43,3 +43,12 @@ $(LOGIC_DIR)/tb_beryl_seq_reset.vvp: rtl/tb_beryl_seq_reset.sv $(LOGIC_RTL)
 
 logic-reset: $(LOGIC_DIR)/tb_beryl_seq_reset.vvp
 	$(VVP) -n $<
+
+# ---------------------------------------------------------------------------
+# Logic bench of sign-off
+# ---------------------------------------------------------------------------
+# The reset test and the bench around the model, compiled into a scratch
+# folder by the script.
+
+logic-bench:
+	$(PYTHON) -m beryl.logic

@@ -11,12 +11,13 @@ module tb_beryl_seq;
     localparam int EDGE_LIMIT        = 400;
 
     // pattern numbers
-    localparam int ZEROS     = 0;
-    localparam int ONES      = 1;
-    localparam int RANDOM    = 2;
-    localparam int STEP      = 3;
-    localparam int FIRST_ONE = 4;
-    localparam int LAST_ONE  = 5;
+    localparam int ZEROS      = 0;
+    localparam int ONES       = 1;
+    localparam int RANDOM     = 2;
+    localparam int STEP       = 3;
+    localparam int FIRST_ONE  = 4;
+    localparam int LAST_ONE   = 5;
+    localparam int FIRST_ZERO = 6;
 
     logic        clk      = 1'b0;
     logic        rst_n    = 1'b1;
@@ -143,12 +144,13 @@ module tb_beryl_seq;
 
     function automatic logic pattern_bit(input int pattern, input int clock);
         case (pattern)
-            ZEROS:     return 1'b0;
-            ONES:      return 1'b1;
-            STEP:      return clock > 28;
-            FIRST_ONE: return clock == 1;
-            LAST_ONE:  return clock == INTEGRATE_CLOCKS;
-            default:   return next_random();
+            ZEROS:      return 1'b0;
+            ONES:       return 1'b1;
+            STEP:       return clock > 28;
+            FIRST_ONE:  return clock == 1;
+            LAST_ONE:   return clock == INTEGRATE_CLOCKS;
+            FIRST_ZERO: return clock > 1;
+            default:    return next_random();
         endcase
     endfunction
 
@@ -268,6 +270,7 @@ module tb_beryl_seq;
         convert(LAST_ONE, 1'b0, 1'b0, 1'b1);
         convert(RANDOM, 1'b1, 1'b1, 1'b1);
         convert(ONES, 1'b0, 1'b1, 1'b0);
+        convert(FIRST_ZERO, 1'b0, 1'b0, 1'b0);
         idle(5);
 
         // comparator latch left set outside INTEGRATE

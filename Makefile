@@ -15,7 +15,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 # Build
 # ---------------------------------------------------------------------------
 
-.PHONY: all schematics netlists layout extract images logic test signoff check main clean
+.PHONY: all schematics netlists layout extract images datasheet logic test signoff check main clean
 all: netlists layout extract logic
 
 schematics: $(SCHEMS)
@@ -54,9 +54,16 @@ build/extracted/beryl_mirror_core.merged.spice: build/layout/beryl_mirror_core.g
 	signoff extract signoff/beryl_mirror_core.toml beryl_mirror_core
 	$(PYTHON) tools/merge_fingers.py build/extracted/beryl_mirror_core.spice $@
 
-# The committed picture of the core, written from the GDS
+# The committed pictures: the core from its GDS, the datasheet's plots from
+# the run folders of a whole sign-off run (make check) in build/signoff.
 images: build/layout/beryl_mirror_core.gds
 	$${PYTHON_EXE:-python3} tools/layout_png.py $< doc/img/beryl_mirror_core.png
+	$(PYTHON) tools/datasheet_plots.py build/signoff/beryl/spec doc/img
+
+# The datasheet's tables, from the reports of the same run. RUN names it.
+RUN ?= the sign-off run in build/signoff
+datasheet:
+	$(PYTHON) tools/datasheet_tables.py build/signoff doc/datasheet_tables.rst --run "$(RUN)"
 
 -include rtl/logic.mk
 
@@ -95,10 +102,28 @@ main: all
 #                 pin voltage, V_F, NBIAS and the IREF compliance sweep
 
 CHECKS := seq-check backend-check dump-loop replica-check
-.PHONY: $(CHECKS)
+.PHONY: $(CHECKS) model-records
 
 $(CHECKS): all
 	signoff sim benches/checks.toml $(subst -,_,$@) --corner tt --out build/checks/$@ -j 1
+
+# ---------------------------------------------------------------------------
+# Long model records, outside CI
+# ---------------------------------------------------------------------------
+# At each corner the block decks give the model's parameters, and the model
+# runs its code sweep in both ranges and 10 000 random conversions a range.
+# The results go into doc/model_records_tables.rst and two plots in doc/img.
+
+RECORD_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+
+model-records: all
+	rm -rf build/records
+	for corner in $(RECORD_CORNERS); do \
+	  signoff sim benches/checks.toml model_records --corner $$corner --at range64=0 \
+	    --out build/records/$$corner -j 1 || exit 1; \
+	done
+	$(PYTHON) tools/model_records.py build/records doc/model_records_tables.rst doc/img \
+	  --run "make model-records on commit $$(git rev-parse --short HEAD)"
 
 # The test command of CI: build, unit tests, open items, then the whole
 # sign-off of the column and of the drawn mirror core.

@@ -164,6 +164,7 @@ meas ac phase_well_deg find tph when tdb=0 fall=1
 let pm = 180 + phase_well_deg - 360*floor((tph[0] + 180)/360)
 set well_fc = $&fc_well_hz
 set well_pm = $&pm
+wrdata loop_well.txt tdb tph
 
 * V_RWL loop
 alter ixrwl acmag = 1
@@ -185,6 +186,7 @@ meas ac phase_rwl0_deg find tph when tdb=0 fall=1
 let pm = 180 + phase_rwl0_deg - 360*floor((tph[0] + 180)/360)
 set rwl0_fc = $&fc_rwl0_hz
 set rwl0_pm = $&pm
+wrdata loop_rwl0.txt tdb tph
 
 * Dump loop at 4 uA
 alter vdump acmag = 1
@@ -204,6 +206,7 @@ meas ac phase_dump4_deg find tph when tdb=0 fall=1
 let pm = 180 + phase_dump4_deg - 360*floor((tph[0] + 180)/360)
 set dump4_fc = $&fc_dump4_hz
 set dump4_pm = $&pm
+wrdata loop_dump4.txt tdb tph
 
 * ---------------------------------------------------------------------------
 * Sixteen active cells

@@ -16,16 +16,13 @@ RANGE   = re.compile(r"^\.param\s+range64\s*=.*$", re.MULTILINE)
 
 
 def figures(text):
-    """Every 'name = number' line of an ngspice log; a name printed twice must agree."""
+    """Every 'name = number' line of an ngspice log. Measures inside a loop print a
+    name once a pass, so the last value stands."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.group(1), float(match.group(2))
-        if name in found and found[name] != value:
-            raise InputError(f"{name} is printed twice with different values")
-        found[name] = value
+        if match:
+            found[match.group(1)] = float(match.group(2))
     return found
 
 
@@ -75,7 +72,7 @@ def simulate(text, folder, name):
                               stderr=subprocess.STDOUT)
     output = (folder / "run.log").read_text()
     errors = [line for line in output.splitlines()
-              if line.startswith("Error") or "fatal" in line.lower()]
+              if line.lower().startswith("error") or "fatal" in line.lower()]
     if done.returncode != 0 or errors:
         first = errors[0] if errors else f"exit status {done.returncode}"
         raise InputError(f"{folder / 'run.log'}: the simulation failed: {first}")

@@ -115,9 +115,8 @@ def test_figures_of_a_log():
     assert found == {"i_unit_a": 1.02e-06, "ratio_16": 0.251, "v_th_v": 0.4951}
 
 
-def test_figure_printed_twice_must_agree():
-    with pytest.raises(InputError, match="twice"):
-        spice.figures("c_int_f = 8e-11\nc_int_f = 9e-11\n")
+def test_last_of_a_repeated_figure_stands():
+    assert spice.figures("c_int_f = 9e-11\nc_int_f = 8e-11\n") == {"c_int_f": 8e-11}
 
 
 def test_missing_figure_fails():

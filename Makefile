@@ -7,7 +7,8 @@ PDK      ?= sky130A
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-LEAVES   := $(patsubst cells/xschem/src/%.txt,%,$(wildcard cells/xschem/src/*.txt)) beryl_mirror_core
+LEAVES   := beryl_well_servo beryl_replica beryl_integrator beryl_strongarm \
+            beryl_cell8t beryl_rwl_driver beryl_vref_divider beryl_mirror_core
 SCHEMS   := $(LEAVES:%=cells/xschem/%.sch)
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
@@ -20,10 +21,6 @@ all: netlists layout extract logic
 
 schematics: $(SCHEMS)
 netlists: $(NETLISTS)
-
-# Schematics are typed out from device lists and committed beside them.
-cells/xschem/%.sch: cells/xschem/src/%.txt tools/schematic.py
-	$(PYTHON) tools/schematic.py $< $@
 
 # The core's sheet is a drawn frame with its half-unit array typed out.
 cells/xschem/beryl_mirror_core.sch: cells/xschem/beryl_mirror_core_frame.sch tools/core_sheet.py tools/schematic.py

@@ -4,216 +4,195 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by tools/schematic.py from beryl_vref_divider.txt; edit that file, not this one.} 0 -200 0 0 0.3 0.3 {}
-C {devices/iopin.sym} 0 -100 0 0 {name=p0 lab=VREF}
-C {devices/iopin.sym} 160 -100 0 0 {name=p1 lab=V_TH}
-C {devices/iopin.sym} 320 -100 0 0 {name=p2 lab=V_RST}
-C {devices/iopin.sym} 480 -100 0 0 {name=p3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=R1 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 0 70 0 0 {name=l0 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 0 130 0 0 {name=l1 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l2 sig_type=std_logic lab=VSS}
-T {8 kOhm unit, 2.8 uA string} 60 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 100 0 0 {name=R2 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 400 70 0 0 {name=l3 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 400 130 0 0 {name=l4 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 380 100 0 0 {name=l5 sig_type=std_logic lab=VSS}
-T {unit} 460 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=R3 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 800 70 0 0 {name=l6 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 800 130 0 0 {name=l7 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {unit} 860 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=R4 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1200 70 0 0 {name=l9 sig_type=std_logic lab=N4}
-C {devices/lab_pin.sym} 1200 130 0 0 {name=l10 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {unit} 1260 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=R5 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1600 70 0 0 {name=l12 sig_type=std_logic lab=N5}
-C {devices/lab_pin.sym} 1600 130 0 0 {name=l13 sig_type=std_logic lab=N4}
-C {devices/lab_pin.sym} 1580 100 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {unit} 1660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 100 0 0 {name=R6 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 2000 70 0 0 {name=l15 sig_type=std_logic lab=N6}
-C {devices/lab_pin.sym} 2000 130 0 0 {name=l16 sig_type=std_logic lab=N5}
-C {devices/lab_pin.sym} 1980 100 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {unit} 2060 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R7 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l18 sig_type=std_logic lab=N7}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l19 sig_type=std_logic lab=N6}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {unit} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R8 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 400 270 0 0 {name=l21 sig_type=std_logic lab=N8}
-C {devices/lab_pin.sym} 400 330 0 0 {name=l22 sig_type=std_logic lab=N7}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {unit} 460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=R9 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 800 270 0 0 {name=l24 sig_type=std_logic lab=N9}
-C {devices/lab_pin.sym} 800 330 0 0 {name=l25 sig_type=std_logic lab=N8}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {unit} 860 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=R10 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1200 270 0 0 {name=l27 sig_type=std_logic lab=N10}
-C {devices/lab_pin.sym} 1200 330 0 0 {name=l28 sig_type=std_logic lab=N9}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {unit} 1260 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R11 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1600 270 0 0 {name=l30 sig_type=std_logic lab=N11}
-C {devices/lab_pin.sym} 1600 330 0 0 {name=l31 sig_type=std_logic lab=N10}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {unit} 1660 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=R12 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 2000 270 0 0 {name=l33 sig_type=std_logic lab=N12}
-C {devices/lab_pin.sym} 2000 330 0 0 {name=l34 sig_type=std_logic lab=N11}
-C {devices/lab_pin.sym} 1980 300 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {unit} 2060 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=R13 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 0 470 0 0 {name=l36 sig_type=std_logic lab=N13}
-C {devices/lab_pin.sym} 0 530 0 0 {name=l37 sig_type=std_logic lab=N12}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {unit} 60 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=R14 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 400 470 0 0 {name=l39 sig_type=std_logic lab=N14}
-C {devices/lab_pin.sym} 400 530 0 0 {name=l40 sig_type=std_logic lab=N13}
-C {devices/lab_pin.sym} 380 500 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {unit} 460 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=R15 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 800 470 0 0 {name=l42 sig_type=std_logic lab=N15}
-C {devices/lab_pin.sym} 800 530 0 0 {name=l43 sig_type=std_logic lab=N14}
-C {devices/lab_pin.sym} 780 500 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {unit} 860 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=R16 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1200 470 0 0 {name=l45 sig_type=std_logic lab=N16}
-C {devices/lab_pin.sym} 1200 530 0 0 {name=l46 sig_type=std_logic lab=N15}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {unit} 1260 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 500 0 0 {name=R17 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1600 470 0 0 {name=l48 sig_type=std_logic lab=N17}
-C {devices/lab_pin.sym} 1600 530 0 0 {name=l49 sig_type=std_logic lab=N16}
-C {devices/lab_pin.sym} 1580 500 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {unit} 1660 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 500 0 0 {name=R18 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 2000 470 0 0 {name=l51 sig_type=std_logic lab=N18}
-C {devices/lab_pin.sym} 2000 530 0 0 {name=l52 sig_type=std_logic lab=N17}
-C {devices/lab_pin.sym} 1980 500 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {unit} 2060 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=R19 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 0 670 0 0 {name=l54 sig_type=std_logic lab=N19}
-C {devices/lab_pin.sym} 0 730 0 0 {name=l55 sig_type=std_logic lab=N18}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {unit} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 700 0 0 {name=R20 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 400 670 0 0 {name=l57 sig_type=std_logic lab=N20}
-C {devices/lab_pin.sym} 400 730 0 0 {name=l58 sig_type=std_logic lab=N19}
-C {devices/lab_pin.sym} 380 700 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {unit} 460 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 700 0 0 {name=R21 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 800 670 0 0 {name=l60 sig_type=std_logic lab=V_RST}
-C {devices/lab_pin.sym} 800 730 0 0 {name=l61 sig_type=std_logic lab=N20}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {unit} 860 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 700 0 0 {name=R22 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1200 670 0 0 {name=l63 sig_type=std_logic lab=V_TH}
-C {devices/lab_pin.sym} 1200 730 0 0 {name=l64 sig_type=std_logic lab=V_RST}
-C {devices/lab_pin.sym} 1180 700 0 0 {name=l65 sig_type=std_logic lab=VSS}
-T {22.5 mV above V_RST keeps the start offset under one count} 1260 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 700 0 0 {name=R23 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1600 670 0 0 {name=l66 sig_type=std_logic lab=N23}
-C {devices/lab_pin.sym} 1600 730 0 0 {name=l67 sig_type=std_logic lab=V_TH}
-C {devices/lab_pin.sym} 1580 700 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {unit} 1660 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 700 0 0 {name=R24 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 2000 670 0 0 {name=l69 sig_type=std_logic lab=N24}
-C {devices/lab_pin.sym} 2000 730 0 0 {name=l70 sig_type=std_logic lab=N23}
-C {devices/lab_pin.sym} 1980 700 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {unit} 2060 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=R25 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l72 sig_type=std_logic lab=N25}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l73 sig_type=std_logic lab=N24}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {unit} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=R26 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 400 870 0 0 {name=l75 sig_type=std_logic lab=N26}
-C {devices/lab_pin.sym} 400 930 0 0 {name=l76 sig_type=std_logic lab=N25}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l77 sig_type=std_logic lab=VSS}
-T {unit} 460 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=R27 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 800 870 0 0 {name=l78 sig_type=std_logic lab=N27}
-C {devices/lab_pin.sym} 800 930 0 0 {name=l79 sig_type=std_logic lab=N26}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {unit} 860 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=R28 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1200 870 0 0 {name=l81 sig_type=std_logic lab=N28}
-C {devices/lab_pin.sym} 1200 930 0 0 {name=l82 sig_type=std_logic lab=N27}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l83 sig_type=std_logic lab=VSS}
-T {unit} 1260 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=R29 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1600 870 0 0 {name=l84 sig_type=std_logic lab=N29}
-C {devices/lab_pin.sym} 1600 930 0 0 {name=l85 sig_type=std_logic lab=N28}
-C {devices/lab_pin.sym} 1580 900 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {unit} 1660 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=R30 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 2000 870 0 0 {name=l87 sig_type=std_logic lab=N30}
-C {devices/lab_pin.sym} 2000 930 0 0 {name=l88 sig_type=std_logic lab=N29}
-C {devices/lab_pin.sym} 1980 900 0 0 {name=l89 sig_type=std_logic lab=VSS}
-T {unit} 2060 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=R31 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l90 sig_type=std_logic lab=N31}
-C {devices/lab_pin.sym} 0 1130 0 0 {name=l91 sig_type=std_logic lab=N30}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {unit} 60 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1100 0 0 {name=R32 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 400 1070 0 0 {name=l93 sig_type=std_logic lab=N32}
-C {devices/lab_pin.sym} 400 1130 0 0 {name=l94 sig_type=std_logic lab=N31}
-C {devices/lab_pin.sym} 380 1100 0 0 {name=l95 sig_type=std_logic lab=VSS}
-T {unit} 460 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1100 0 0 {name=R33 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 800 1070 0 0 {name=l96 sig_type=std_logic lab=N33}
-C {devices/lab_pin.sym} 800 1130 0 0 {name=l97 sig_type=std_logic lab=N32}
-C {devices/lab_pin.sym} 780 1100 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {unit} 860 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1100 0 0 {name=R34 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1200 1070 0 0 {name=l99 sig_type=std_logic lab=N34}
-C {devices/lab_pin.sym} 1200 1130 0 0 {name=l100 sig_type=std_logic lab=N33}
-C {devices/lab_pin.sym} 1180 1100 0 0 {name=l101 sig_type=std_logic lab=VSS}
-T {unit} 1260 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1100 0 0 {name=R35 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1600 1070 0 0 {name=l102 sig_type=std_logic lab=N35}
-C {devices/lab_pin.sym} 1600 1130 0 0 {name=l103 sig_type=std_logic lab=N34}
-C {devices/lab_pin.sym} 1580 1100 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {unit} 1660 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1100 0 0 {name=R36 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 2000 1070 0 0 {name=l105 sig_type=std_logic lab=N36}
-C {devices/lab_pin.sym} 2000 1130 0 0 {name=l106 sig_type=std_logic lab=N35}
-C {devices/lab_pin.sym} 1980 1100 0 0 {name=l107 sig_type=std_logic lab=VSS}
-T {unit} 2060 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=R37 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 0 1270 0 0 {name=l108 sig_type=std_logic lab=N37}
-C {devices/lab_pin.sym} 0 1330 0 0 {name=l109 sig_type=std_logic lab=N36}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l110 sig_type=std_logic lab=VSS}
-T {unit} 60 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1300 0 0 {name=R38 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 400 1270 0 0 {name=l111 sig_type=std_logic lab=N38}
-C {devices/lab_pin.sym} 400 1330 0 0 {name=l112 sig_type=std_logic lab=N37}
-C {devices/lab_pin.sym} 380 1300 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {unit} 460 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1300 0 0 {name=R39 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 800 1270 0 0 {name=l114 sig_type=std_logic lab=N39}
-C {devices/lab_pin.sym} 800 1330 0 0 {name=l115 sig_type=std_logic lab=N38}
-C {devices/lab_pin.sym} 780 1300 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {unit} 860 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1300 0 0 {name=R40 model=res_high_po spiceprefix=X W=0.35 L=7.75}
-C {devices/lab_pin.sym} 1200 1270 0 0 {name=l117 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 1200 1330 0 0 {name=l118 sig_type=std_logic lab=N39}
-C {devices/lab_pin.sym} 1180 1300 0 0 {name=l119 sig_type=std_logic lab=VSS}
-T {unit} 1260 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1300 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
-C {devices/lab_pin.sym} 1600 1270 0 0 {name=l120 sig_type=std_logic lab=V_TH}
-C {devices/lab_pin.sym} 1600 1330 0 0 {name=l121 sig_type=std_logic lab=VSS}
-T {0.8 pF, holds V_TH against comparator kickback} 1660 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1300 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
-C {devices/lab_pin.sym} 2000 1270 0 0 {name=l122 sig_type=std_logic lab=V_RST}
-C {devices/lab_pin.sym} 2000 1330 0 0 {name=l123 sig_type=std_logic lab=VSS}
-T {0.8 pF, filters the amplifier reference} 2060 1340 0 0 0.2 0.2 {}
+T {beryl_vref_divider  threshold and reset taps from VREF} -300 -460 0 0 0.6 0.6 {}
+T {Top, 18 units} -160 -240 0 0 0.4 0.4 {}
+T {unit} 120 -6 0 0 0.2 0.2 {}
+T {unit} 120 94 0 0 0.2 0.2 {}
+T {unit} 120 194 0 0 0.2 0.2 {}
+T {unit} 120 294 0 0 0.2 0.2 {}
+T {unit} 120 394 0 0 0.2 0.2 {}
+T {unit} 120 494 0 0 0.2 0.2 {}
+T {unit} 120 594 0 0 0.2 0.2 {}
+T {unit} 120 694 0 0 0.2 0.2 {}
+T {unit} 120 794 0 0 0.2 0.2 {}
+T {unit} 325 794 0 0 0.2 0.2 {}
+T {unit} 325 694 0 0 0.2 0.2 {}
+T {unit} 325 594 0 0 0.2 0.2 {}
+T {unit} 325 494 0 0 0.2 0.2 {}
+T {unit} 325 394 0 0 0.2 0.2 {}
+T {unit} 325 294 0 0 0.2 0.2 {}
+T {unit} 325 194 0 0 0.2 0.2 {}
+T {unit} 325 94 0 0 0.2 0.2 {}
+T {unit} 325 -6 0 0 0.2 0.2 {}
+T {Threshold tap, one unit above,
+then the reset tap, 21 of 40 units} 860 -260 0 0 0.4 0.4 {}
+T {22.5 mV above V_RST keeps the
+start offset under one count} 1020 -20 0 0 0.2 0.2 {}
+T {unit} 1020 94 0 0 0.2 0.2 {}
+T {unit} 1020 194 0 0 0.2 0.2 {}
+T {unit} 1020 294 0 0 0.2 0.2 {}
+T {unit} 1020 394 0 0 0.2 0.2 {}
+T {unit} 1020 494 0 0 0.2 0.2 {}
+T {unit} 1020 594 0 0 0.2 0.2 {}
+T {unit} 1020 694 0 0 0.2 0.2 {}
+T {unit} 1020 794 0 0 0.2 0.2 {}
+T {unit} 1020 894 0 0 0.2 0.2 {}
+T {unit} 1020 994 0 0 0.2 0.2 {}
+T {unit} 1020 1094 0 0 0.2 0.2 {}
+T {unit} 1020 1194 0 0 0.2 0.2 {}
+T {unit} 1020 1294 0 0 0.2 0.2 {}
+T {unit} 1020 1394 0 0 0.2 0.2 {}
+T {unit} 1020 1494 0 0 0.2 0.2 {}
+T {unit} 1020 1594 0 0 0.2 0.2 {}
+T {unit} 1020 1694 0 0 0.2 0.2 {}
+T {unit} 1020 1794 0 0 0.2 0.2 {}
+T {unit} 1020 1894 0 0 0.2 0.2 {}
+T {unit} 1020 1994 0 0 0.2 0.2 {}
+T {8 kOhm unit, 2.8 uA string} 1020 2094 0 0 0.2 0.2 {}
+T {Tap decoupling} 1320 -240 0 0 0.4 0.4 {}
+T {0.8 pF, filters the
+amplifier reference} 1410 210 0 0 0.2 0.2 {}
+T {0.8 pF, holds V_TH against
+comparator kickback} 1810 90 0 0 0.2 0.2 {}
+N -300 -100 0 -100 {lab=VREF}
+N 0 -100 0 -30 {lab=VREF}
+N 0 30 0 70 {lab=N39}
+N 0 130 0 170 {lab=N38}
+N 0 230 0 270 {lab=N37}
+N 0 330 0 370 {lab=N36}
+N 0 430 0 470 {lab=N35}
+N 0 530 0 570 {lab=N34}
+N 0 630 0 670 {lab=N33}
+N 0 730 0 770 {lab=N32}
+N -20 0 -20 2220 {lab=VSS}
+N 0 830 0 900 {lab=N31}
+N 0 900 500 900 {lab=N31}
+N 500 900 500 830 {lab=N31}
+N 500 730 500 770 {lab=N30}
+N 500 630 500 670 {lab=N29}
+N 500 530 500 570 {lab=N28}
+N 500 430 500 470 {lab=N27}
+N 500 330 500 370 {lab=N26}
+N 500 230 500 270 {lab=N25}
+N 500 130 500 170 {lab=N24}
+N 500 30 500 70 {lab=N23}
+N 520 0 520 2220 {lab=VSS}
+N 500 -30 500 -80 {lab=V_TH}
+N 500 -80 900 -80 {lab=V_TH}
+N 900 -80 900 -30 {lab=V_TH}
+N 900 30 900 70 {lab=V_RST}
+N 900 130 900 170 {lab=N20}
+N 900 230 900 270 {lab=N19}
+N 900 330 900 370 {lab=N18}
+N 900 430 900 470 {lab=N17}
+N 900 530 900 570 {lab=N16}
+N 900 630 900 670 {lab=N15}
+N 900 730 900 770 {lab=N14}
+N 900 830 900 870 {lab=N13}
+N 900 930 900 970 {lab=N12}
+N 900 1030 900 1070 {lab=N11}
+N 900 1130 900 1170 {lab=N10}
+N 900 1230 900 1270 {lab=N9}
+N 900 1330 900 1370 {lab=N8}
+N 900 1430 900 1470 {lab=N7}
+N 900 1530 900 1570 {lab=N6}
+N 900 1630 900 1670 {lab=N5}
+N 900 1730 900 1770 {lab=N4}
+N 900 1830 900 1870 {lab=N3}
+N 900 1930 900 1970 {lab=N2}
+N 900 2030 900 2070 {lab=N1}
+N 880 0 880 2220 {lab=VSS}
+N 900 2130 900 2220 {lab=VSS}
+N 900 50 1400 50 {lab=V_RST}
+N 1400 50 1400 130 {lab=V_RST}
+N 1400 190 1400 2220 {lab=VSS}
+N 1400 50 1560 50 {lab=V_RST}
+N 900 -80 1800 -80 {lab=V_TH}
+N 1800 -80 1800 10 {lab=V_TH}
+N 1800 70 1800 2220 {lab=VSS}
+N 1800 -80 1960 -80 {lab=V_TH}
+N -300 2220 1800 2220 {lab=VSS}
+C {devices/ipin.sym} -300 -100 0 0 {name=p0 lab=VREF}
+C {devices/opin.sym} 1960 -80 0 0 {name=p1 lab=V_TH}
+C {devices/opin.sym} 1560 50 0 0 {name=p2 lab=V_RST}
+C {devices/iopin.sym} -300 2220 0 1 {name=p3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R40 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=R39 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 0 50 0 1 {name=l1 sig_type=std_logic lab=N39}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R38 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 0 150 0 1 {name=l2 sig_type=std_logic lab=N38}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R37 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 0 250 0 1 {name=l3 sig_type=std_logic lab=N37}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R36 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 0 350 0 1 {name=l4 sig_type=std_logic lab=N36}
+C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=R35 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 0 450 0 1 {name=l5 sig_type=std_logic lab=N35}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R34 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 0 550 0 1 {name=l6 sig_type=std_logic lab=N34}
+C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=R33 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 0 650 0 1 {name=l7 sig_type=std_logic lab=N33}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R32 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 0 750 0 1 {name=l8 sig_type=std_logic lab=N32}
+C {devices/lab_wire.sym} 250 900 0 0 {name=l9 sig_type=std_logic lab=N31}
+C {sky130_fd_pr/res_high_po.sym} 500 800 2 0 {name=R31 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {sky130_fd_pr/res_high_po.sym} 500 700 2 0 {name=R30 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {sky130_fd_pr/res_high_po.sym} 500 600 2 0 {name=R29 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {sky130_fd_pr/res_high_po.sym} 500 500 2 0 {name=R28 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {sky130_fd_pr/res_high_po.sym} 500 400 2 0 {name=R27 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {sky130_fd_pr/res_high_po.sym} 500 300 2 0 {name=R26 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {sky130_fd_pr/res_high_po.sym} 500 200 2 0 {name=R25 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {sky130_fd_pr/res_high_po.sym} 500 100 2 0 {name=R24 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {sky130_fd_pr/res_high_po.sym} 500 0 2 0 {name=R23 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 500 750 0 0 {name=l10 sig_type=std_logic lab=N30}
+C {devices/lab_wire.sym} 500 650 0 0 {name=l11 sig_type=std_logic lab=N29}
+C {devices/lab_wire.sym} 500 550 0 0 {name=l12 sig_type=std_logic lab=N28}
+C {devices/lab_wire.sym} 500 450 0 0 {name=l13 sig_type=std_logic lab=N27}
+C {devices/lab_wire.sym} 500 350 0 0 {name=l14 sig_type=std_logic lab=N26}
+C {devices/lab_wire.sym} 500 250 0 0 {name=l15 sig_type=std_logic lab=N25}
+C {devices/lab_wire.sym} 500 150 0 0 {name=l16 sig_type=std_logic lab=N24}
+C {devices/lab_wire.sym} 500 50 0 0 {name=l17 sig_type=std_logic lab=N23}
+C {devices/lab_wire.sym} 500 -50 0 1 {name=l18 sig_type=std_logic lab=V_TH}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R22 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=R21 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=R20 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 150 0 1 {name=l19 sig_type=std_logic lab=N20}
+C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R19 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 250 0 1 {name=l20 sig_type=std_logic lab=N19}
+C {sky130_fd_pr/res_high_po.sym} 900 400 0 0 {name=R18 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 350 0 1 {name=l21 sig_type=std_logic lab=N18}
+C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=R17 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 450 0 1 {name=l22 sig_type=std_logic lab=N17}
+C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=R16 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 550 0 1 {name=l23 sig_type=std_logic lab=N16}
+C {sky130_fd_pr/res_high_po.sym} 900 700 0 0 {name=R15 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 650 0 1 {name=l24 sig_type=std_logic lab=N15}
+C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=R14 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 750 0 1 {name=l25 sig_type=std_logic lab=N14}
+C {sky130_fd_pr/res_high_po.sym} 900 900 0 0 {name=R13 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 850 0 1 {name=l26 sig_type=std_logic lab=N13}
+C {sky130_fd_pr/res_high_po.sym} 900 1000 0 0 {name=R12 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 950 0 1 {name=l27 sig_type=std_logic lab=N12}
+C {sky130_fd_pr/res_high_po.sym} 900 1100 0 0 {name=R11 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 1050 0 1 {name=l28 sig_type=std_logic lab=N11}
+C {sky130_fd_pr/res_high_po.sym} 900 1200 0 0 {name=R10 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 1150 0 1 {name=l29 sig_type=std_logic lab=N10}
+C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=R9 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 1250 0 1 {name=l30 sig_type=std_logic lab=N9}
+C {sky130_fd_pr/res_high_po.sym} 900 1400 0 0 {name=R8 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 1350 0 1 {name=l31 sig_type=std_logic lab=N8}
+C {sky130_fd_pr/res_high_po.sym} 900 1500 0 0 {name=R7 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 1450 0 1 {name=l32 sig_type=std_logic lab=N7}
+C {sky130_fd_pr/res_high_po.sym} 900 1600 0 0 {name=R6 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 1550 0 1 {name=l33 sig_type=std_logic lab=N6}
+C {sky130_fd_pr/res_high_po.sym} 900 1700 0 0 {name=R5 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 1650 0 1 {name=l34 sig_type=std_logic lab=N5}
+C {sky130_fd_pr/res_high_po.sym} 900 1800 0 0 {name=R4 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 1750 0 1 {name=l35 sig_type=std_logic lab=N4}
+C {sky130_fd_pr/res_high_po.sym} 900 1900 0 0 {name=R3 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 1850 0 1 {name=l36 sig_type=std_logic lab=N3}
+C {sky130_fd_pr/res_high_po.sym} 900 2000 0 0 {name=R2 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 1950 0 1 {name=l37 sig_type=std_logic lab=N2}
+C {sky130_fd_pr/res_high_po.sym} 900 2100 0 0 {name=R1 model=res_high_po spiceprefix=X W=0.35 L=7.75}
+C {devices/lab_wire.sym} 900 2050 0 1 {name=l38 sig_type=std_logic lab=N1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 160 0 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 40 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}

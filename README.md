@@ -13,11 +13,11 @@ the packets. A pin selects a 16 uA or a 64 uA full scale. Supply is 1.1 to
 
 ## 1 Block diagram
 
-The column is built from the blocks below. Leaf cells are xschem schematics,
-most of them typed out from device lists in `cells/xschem/src`, and the
-upper levels are SPICE in `cells/spice`. The mirror core is drawn: its sheet
-is a hand-drawn frame with its half-unit array typed out, and
-`layout/beryl_mirror_core.tcl` draws its layout in Magic.
+The column is built from the blocks below. Leaf cells are xschem schematics
+drawn as sheets in `cells/xschem`, and the upper levels are SPICE in
+`cells/spice`. The mirror core is drawn: its sheet is a hand-drawn frame with
+its half-unit array typed out, and `layout/beryl_mirror_core.tcl` draws its
+layout in Magic.
 
 ```
  IREF ─►┌──────────┐ V_RWL  ┌───────────────────────┐

@@ -10,7 +10,7 @@ from beryl import InputError
 
 ROOT    = Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/beryl_seq.sv", "model/beryl_column.sv", "model/beryl_column_run.sv"]
-RESULT  = re.compile(r"^conversion (\d+) range (\d) cells (\d+) count (\d+)$")
+RESULT  = re.compile(r"^conversion (\d+) range (\d) cells (\d+) count (\d+) overflow ([01])$")
 
 VF_UNIT   = 0.18    # V_F at which the unit deck reads the cells
 V_INT_REF = 0.45    # V_INT at which the mirror deck reads the ratio

@@ -43,23 +43,32 @@ def header(path, range64=None):
     return RANGE.sub(f".param range64={range64}", text)
 
 
-def deck(deck_path, header_text, netlist_path, root=ROOT):
-    """A bench deck made whole: its title, the corner, the cells and its body."""
-    deck_path = Path(deck_path)
-    lines = deck_path.read_text().splitlines()
-    if not lines:
-        raise InputError(f"{deck_path} is empty")
-
-    body = []
-    for line in lines[1:]:
+def inline(path, root, depth=0):
+    """A file's lines with its includes written out in place, $ROOT filled in."""
+    if depth > 8:
+        raise InputError(f"{path}: includes nest deeper than 8")
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror or error}") from None
+    text = []
+    for line in lines:
         match = INCLUDE.match(line)
         if match:
-            target = (deck_path.parent / match.group(1)).resolve()
-            line = f".include {target}"
-        body.append(line.replace("$ROOT", str(root)))
+            text += inline((Path(path).parent / match.group(1)).resolve(), root, depth + 1)
+        else:
+            text.append(line.replace("$ROOT", str(root)))
+    return text
 
+
+def deck(deck_path, header_text, netlist_path, root=ROOT):
+    """A bench deck made whole: its title, the corner, the cells and its body with
+    every include written out, as signoff does for a deck bench."""
+    lines = inline(deck_path, root)
+    if not lines:
+        raise InputError(f"{deck_path} is empty")
     return "\n".join([lines[0], header_text.rstrip(), f".include {Path(netlist_path).resolve()}",
-                      *body, ""])
+                      *lines[1:], ""])
 
 
 def simulate(text, folder, name):

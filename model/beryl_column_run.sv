@@ -24,7 +24,10 @@ module beryl_column_run;
     logic        integrate;
     logic        done;
     logic        dec;
+    logic        overflow;
     logic [7:0]  count;
+    logic        range_q;
+    logic [15:0] act_q;
 
     beryl_seq sequencer (
         .clk       (clk),
@@ -35,7 +38,12 @@ module beryl_column_run;
         .rst_int   (rst_int),
         .integrate (integrate),
         .done      (done),
-        .count     (count)
+        .overflow  (overflow),
+        .count     (count),
+        .range_in  (range64),
+        .act_in    (act),
+        .range_q   (range_q),
+        .act_q     (act_q)
     );
 
     beryl_column column (
@@ -43,8 +51,8 @@ module beryl_column_run;
         .qrst      (qrst),
         .rst_int   (rst_int),
         .integrate (integrate),
-        .range64   (range64),
-        .act       (act),
+        .range64   (range_q),
+        .act       (act_q),
         .weight    (weight),
         .dec       (dec)
     );
@@ -112,8 +120,8 @@ module beryl_column_run;
             end
             if (!done)
                 $fatal(1, "beryl_column_run: no DONE within %0d clocks", CLOCK_LIMIT);
-            $display("conversion %0d range %0d cells %0d count %0d",
-                     number, range64, column.active_cells(act, weight), count);
+            $display("conversion %0d range %0d cells %0d count %0d overflow %0d",
+                     number, range_q, column.active_cells(act_q, weight), count, overflow);
             number++;
         end
         $fclose(fd);

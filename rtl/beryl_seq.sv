@@ -32,6 +32,11 @@ module beryl_seq (
     localparam logic [6:0] INTEGRATE_LAST = 7'd127;   // 128 clocks
     localparam logic [7:0] COUNT_FULL     = 8'd128;   // every decision 1
 
+    // C_INT is released V_TH - V_RST below the trip point, so the first
+    // decision of a conversion is 0 and 127 is the top of the range. A count
+    // of 127 or 128 means that the input outran the packets.
+    localparam logic [7:0] COUNT_OVERLOAD = 8'd127;
+
     logic [1:0] state;
     logic [1:0] state_next;
     logic [6:0] clocks;
@@ -109,7 +114,7 @@ module beryl_seq (
             rst_int   <= state_next != INTEGRATE;
             integrate <= state_next == INTEGRATE;
             done      <= state_next == LATCH;
-            overflow  <= state_next == LATCH && ones_next == COUNT_FULL;
+            overflow  <= state_next == LATCH && ones_next >= COUNT_OVERLOAD;
         end
     end
 

@@ -213,7 +213,7 @@ module tb_beryl_logic;
                 check(count === decisions[7:0],
                       $sformatf("%s: COUNT %0d, %0d decisions of 1 seen in INTEGRATE",
                                 name, count, decisions));
-                check(overflow === (decisions == INTEGRATE_CLOCKS),
+                check(overflow === (decisions >= INTEGRATE_CLOCKS - 1),
                       $sformatf("%s: overflow %b with %0d decisions of 1", name, overflow, decisions));
                 case (clip)
                     CLIPPED:   check(decisions == INTEGRATE_CLOCKS,

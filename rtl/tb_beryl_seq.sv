@@ -212,7 +212,7 @@ module tb_beryl_seq;
                     first_done = edges;
                 check(count === expected[7:0], $sformatf("count %0d, expected %0d (pattern %0d)",
                                                          count, expected, pattern));
-                check(overflow === (expected == INTEGRATE_CLOCKS),
+                check(overflow === (expected >= INTEGRATE_CLOCKS - 1),
                       $sformatf("overflow %b with count %0d", overflow, expected));
                 if (chain_next)
                     present_start();

@@ -138,18 +138,24 @@ def test_header_without_range_fails(tmp_path):
         spice.header(path, 1)
 
 
-def test_deck_resolves_includes(tmp_path):
+def test_deck_writes_out_includes(tmp_path):
     benches = tmp_path / "benches"
     benches.mkdir()
+    (benches / "part.inc").write_text("* part\n.include inner.inc\n")
+    (benches / "inner.inc").write_text("a cosim $ROOT/build/seq.vvp\n")
     deck = benches / "block.sp"
-    deck.write_text("* block\n.include part.inc\nxd a b $ROOT/cell\n.end\n")
+    deck.write_text("* block\n.include part.inc\nxd a b cell\n.end\n")
     text = spice.deck(deck, "* corner\n", tmp_path / "cells.spice", root=tmp_path)
     lines = text.splitlines()
-    assert lines[0] == "* block"
-    assert lines[1] == "* corner"
-    assert lines[2] == f".include {tmp_path / 'cells.spice'}"
-    assert f".include {benches / 'part.inc'}" in lines
-    assert f"xd a b {tmp_path}/cell" in lines
+    assert lines[:3] == ["* block", "* corner", f".include {tmp_path / 'cells.spice'}"]
+    assert lines[3:] == ["* part", f"a cosim {tmp_path}/build/seq.vvp", "xd a b cell", ".end"]
+
+
+def test_missing_include_fails(tmp_path):
+    deck = tmp_path / "block.sp"
+    deck.write_text("* block\n.include none.inc\n")
+    with pytest.raises(InputError, match="cannot read"):
+        spice.deck(deck, "* corner\n", tmp_path / "cells.spice", root=tmp_path)
 
 
 def test_parameters_map_the_blocks():

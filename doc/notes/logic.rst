@@ -41,7 +41,7 @@ qrst       out        1      holds the bitline through the well servo
 rst_int    out        1      holds C_INT at V_RST
 integrate  out        1      steers the mirror output onto C_INT
 done       out        1      COUNT valid, one clock
-overflow   out        1      COUNT clipped, with DONE
+overflow   out        1      COUNT clipped (127 or 128), with DONE
 count      out        8      decisions of 1 in the last conversion
 range_q    out        1      RANGE held for the analog blocks
 act_q      out        16     activations held for the analog blocks
@@ -67,14 +67,12 @@ outside INTEGRATE, and a comparator latch left set through SETTLE does not
 reach COUNT. The counter saturates at 128.
 
 An input that delivers more than one packet of charge a clock makes every
-decision from the second on a 1. overflow is asserted with DONE when all
-128 decisions were 1, because COUNT is then a clipped value. Note that
-C_INT is released at V_RST, 22.5 mV below V_TH, so the first decision of a
-conversion is 0 unless the release error or the comparator offset lifts
-V_INT above the trip point. In the nominal design an overload therefore
-reads COUNT 127 with overflow low, and overflow is asserted only where C_INT
-is released above the trip point. The logic bench runs both cases (section
-6).
+decision from the second on a 1. C_INT is released at V_RST, 22.5 mV below
+V_TH, so the first decision of a conversion is 0 unless the release error or
+the comparator offset lifts V_INT above the trip point, and 127 is the top
+of the range. overflow is therefore asserted with DONE when COUNT is 127 or
+128, because COUNT is then a clipped value. The logic bench runs both cases
+(section 6).
 
 4 Reset
 =======
@@ -139,7 +137,7 @@ Testbench              Command             Checks
 =====================  ==================  ====================================================
 tb_beryl_seq           make logic-test     unit checks of the sequencer alone: 138 clocks,
                                            COUNT against scripted DEC patterns, DEC outside
-                                           INTEGRATE, overflow at 128, held inputs against
+                                           INTEGRATE, overflow at 127 and 128, held inputs against
                                            inputs that change every clock, START while busy,
                                            reset in INTEGRATE
 tb_beryl_seq_reset     make logic-reset    every output bit is 0 or 1 from the first edge
@@ -153,7 +151,7 @@ The bench around the model drives the model's dec back into the sequencer
 and checks every conversion for 138 clocks from START to DONE, 128 clocks
 of INTEGRATE, RANGE and ACT held while the bench inputs change every clock,
 COUNT equal to the decisions of 1 seen during INTEGRATE, and overflow
-asserted exactly when all 128 were 1. It also checks the return to IDLE
+asserted exactly when 127 or 128 were 1. It also checks the return to IDLE
 with QRST and RST_INT asserted when RST_N falls in INTEGRATE. In the
 nominal run the code COUNT / 5 - 4 must lie within 1 LSB of the dot product
 of the held activations and the weights. The model's parameters come from
@@ -169,7 +167,7 @@ nominal  logic_tt.params            design-centre values at tt: back-to-back con
 clipped  logic_overload.params      64 uA range ratio of 0.4 and a release error of 46.3 mV:
                                     16 cells in that range must read 128 with overflow
 gap      logic_overload_gap.params  64 uA range ratio of 0.4 and no release error: 16 cells in
-                                    that range must read 127 without overflow
+                                    that range must read 127 with overflow
 =======  =========================  =============================================================
 
 The planted fault (tests/faults/seq_counts_settle_decision.patch) also

@@ -101,7 +101,7 @@ meas tran release_time when v(rst_int)=$&half fall=1
 meas tran vint_release find v(xbe.v_int) at=$&release_time
 meas tran vrst_release find v(xbe.v_rst) at=$&release_time
 
-* V_INT first falls from 0.8 V, and then rises once through the window.
+* V_INT first falls below 0.40 V, and then rises once through the window.
 meas tran window_start when v(xbe.v_int)=0.4 rise=1
 meas tran window_end   when v(xbe.v_int)=0.7 rise=1
 meas tran charge_in    integ i(vmeter) from=$&window_start to=$&window_end

@@ -21,9 +21,11 @@ xinvr RANGE VSS VSS VDD VDD RANGEB sky130_fd_sc_hd__inv_1
 * Range switch, three units join OUT in the 16 uA range
 * With RANGE high OUTB floats up and its units stop, which costs no current.
 * L=1 keeps the off pfet's leakage into OUT small at the hot corners. The
-* nfet has a low threshold to pass OUT up to 0.7 V at the slow corners.
-xmrp OUTB RANGE OUT VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrn OUTB RANGEB OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet carries the three units' 15 uA at OUT up to 0.6 V with 1.1 V, slow
+* and cold, where its body effect leaves it about 0.1 V of overdrive, so it
+* is ten times as wide as a plain switch.
+xmrp OUTB RANGE OUT VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmrn OUTB RANGEB OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * Range kick
 * A range change moves the G that the servo must find by about 75 mV, more

@@ -68,6 +68,7 @@ set num_threads=1
 save clk start done rst_int dec range vdd count0 count1 count2 count3 count4 count5 count6 count7
 + xcol.xbackend.v_int xcol.xbackend.v_rst xcol.xbackend.top xcol.xbackend.bottom xcol.rbl xcol.vrwl
 tran 2n 28.2u
+wrdata vint.txt v(xcol.xbackend.v_int)
 
 let half = v(vdd)[0] / 2
 meas tran start_rise when v(start)=$&half rise=2

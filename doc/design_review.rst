@@ -217,3 +217,39 @@ it. Where a row is still open, signoff/pending holds its best figure.
      - margin
      - codes runs at tt only, the planted circuit fault aims at a short row, and the core's benches simulate its extraction with merged fingers.
      - the README's last whole-run time
+
+5 Findings on the model, the logic and the flow
+===============================================
+
+The model's block decks, the logic bench and the flow brought the findings
+below. Each was found by a run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Checked by
+   * - R26
+     - The mirror deck at ss_cold, 16 uA range: the range switch drops 0.49 V at 15 uA, so the cascode of the three extra units leaves saturation, the 16-cell output is 2.1 % low and falls by 9.6 %/V of V_INT. The output_window row holds the 64 uA range only, so no row saw it.
+     - limit
+     - The switch's nfet is ten times as wide (W=40, L=0.15); the pfet stays at L=1 for its leakage in the 64 uA range at the hot corners.
+     - mirror (model parameters in convert), convert (main)
+   * - R27
+     - C_INT is released V_TH - V_RST below the trip point, so the first decision is 0 and an overload reads 127 with overflow low.
+     - function
+     - overflow is asserted at 127 and 128 counts.
+     - logic (logic_bench), tb_beryl_seq
+   * - R28
+     - After an overload that leaves V_INT at 0.8 V, eight reset clocks at ss_cold leave C_INT 77 to 89 mV above V_RST, about 3 counts of error in the next conversion.
+     - margin
+     - Not mended. Normal conversions end within a packet of V_TH, where the release error is under 10 mV (packet deck, 0.52 V start). Listed in signoff/pending.
+     - packet (release_error_v)
+   * - R29
+     - At ngspice's default reltol of 1e-3 the comparator decided 1 with V_INT 5 mV below V_TH in the packet deck.
+     - margin
+     - The block decks that read the comparator run at 1e-4. The transistor conversion keeps the default, because 1e-4 costs more CPU time than CI allows (design note: Column model, section 4).
+     - packet, convert (model_agreement)

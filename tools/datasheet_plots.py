@@ -49,22 +49,6 @@ def mirror_plot(spec, images):
     figure.savefig(images / "mirror_sweep.png", dpi=90)
 
 
-def code_plot(spec, images):
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
-    for axis, (range64, name) in zip(axes, RANGES.items()):
-        for corner in CORNERS:
-            table = np.loadtxt(run_folder(spec, "convert", corner, range64) / "model_sweep.txt")
-            axis.plot(table[:, 0], table[:, 1], marker=".", linewidth=0.8, label=f"model, {corner}")
-        axis.plot(range(17), range(17), color="black", linewidth=0.5, label="ideal")
-        axis.set_title(f"{name} range")
-        axis.set_xlabel("active cells")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("code (LSB)")
-    axes[1].legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(images / "code_sweep.png", dpi=90)
-
-
 def conversion_plot(spec, images):
     table = np.loadtxt(run_folder(spec, "convert", "tt", 0) / "transistor" / "vint.txt")
     figure, axis = plt.subplots(figsize=(7, 3))
@@ -103,7 +87,6 @@ def main():
     arguments = parser.parse_args()
     spec, images = Path(arguments.spec), Path(arguments.images)
     mirror_plot(spec, images)
-    code_plot(spec, images)
     conversion_plot(spec, images)
     loop_plot(spec, images)
 

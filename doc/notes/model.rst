@@ -81,3 +81,20 @@ its distance from the transistor code (code_error_lsb). It then runs the
 model's code sweep, 0 to 16 cells back to back, and prints its endpoint
 INL (model_code_inl_lsb). The long records in the next note run on the same
 parameters.
+
+4 Limits
+--------
+
+The model holds no memory from one conversion to the next beyond V_INT at
+the release, which it takes from the packet deck's reset from 0.52 V, the
+top of where a normal conversion leaves C_INT. After an overload the
+transistors start higher (design review R28), and the model does not
+follow them there.
+
+The transistor conversion runs at ngspice's default reltol of 1e-3, where
+the packet deck saw the comparator decide 1 with V_INT 5 mV below V_TH.
+The block decks that read the comparator run at 1e-4. The same convert deck
+at 1e-4 took more than twice the CPU time of the default at tt, which the
+30 minutes of CI cannot hold at ten corners and ranges, so a decision near
+the threshold can still differ by one count between the transistor
+conversion and the model.

@@ -79,13 +79,12 @@ signoff: all
 	signoff run signoff/beryl.toml
 
 # Main job: the convert bench at tt, 16 uA range. Its second conversion
-# holds 11 cells, and the last line sums it up. signoff sim exits non-zero
-# while a row on convert is still open (model_agreement), so its status is
-# left to the summary, which fails when the conversion printed no COUNT.
+# holds 11 cells, and the last line sums it up. The summary fails when the
+# conversion printed no COUNT, so signoff sim's own status is left to it.
 main: all
 	rm -rf build/main
 	-signoff sim signoff/beryl.toml convert --corner tt --at range64=0 --out build/main -j 1
-	$(PYTHON) -m beryl.summary build/main/spec/convert/tt_range64_0.0/run.log --corner tt --range64 0 --cells 11
+	$(PYTHON) -m beryl.summary build/main/spec/convert/tt_range64_0.0/command.log --corner tt --range64 0 --cells 11
 
 # ---------------------------------------------------------------------------
 # Design checks of single blocks, outside CI

@@ -8,8 +8,8 @@ T {beryl_integrator  integrating capacitor, dump loop and charge packet} -2900 -
 T {Output current steering} -2700 -700 0 0 0.4 0.4 {}
 T {same as the integrate path} -2200 -406 0 0 0.2 0.2 {}
 T {same as the integrate path} -2200 -246 0 0 0.2 0.2 {}
-T {conducts below 0.5 V at ss_cold} -2200 -86 0 0 0.2 0.2 {}
-T {conducts above 0.5 V at ss_cold, 80 uA} -2200 74 0 0 0.2 0.2 {}
+T {conducts below 0.5 V at ss_cold; 4x wide, 50 mV at 20 uA, sf_cold} -2200 -86 0 0 0.2 0.2 {}
+T {conducts above 0.5 V at ss_cold, 80 uA; 3x wide with the nfet} -2200 74 0 0 0.2 0.2 {}
 T {Integrating capacitor} -1940 -100 0 0 0.4 0.4 {}
 T {unit} -1715 156 0 0 0.2 0.2 {}
 T {unit} -1545 156 0 0 0.2 0.2 {}
@@ -242,13 +242,13 @@ C {devices/ipin.sym} 920 560 0 0 {name=p18 lab=BOTV}
 C {devices/ipin.sym} 1120 330 0 0 {name=p19 lab=BOTRB}
 C {devices/iopin.sym} -2900 -600 0 1 {name=p20 lab=VDD}
 C {devices/iopin.sym} -2900 640 0 1 {name=p21 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -2400 -400 0 0 {name=MDN model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 W=8 L=0.15 nf=2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -2400 -400 0 0 {name=MDN model=nfet_01v8_lvt spiceprefix=X ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.0090625 nrs=0.0090625 W=32 L=0.15 nf=8}
 C {devices/lab_pin.sym} -2260 -400 0 1 {name=l1 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -2400 -240 0 0 {name=MDP model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 W=16 L=0.35 nf=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -2400 -240 0 0 {name=MDP model=pfet_01v8_lvt spiceprefix=X ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 W=48 L=0.35 nf=12}
 C {devices/lab_pin.sym} -2260 -240 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -2400 -80 0 0 {name=MIN model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 W=8 L=0.15 nf=2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -2400 -80 0 0 {name=MIN model=nfet_01v8_lvt spiceprefix=X ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.0090625 nrs=0.0090625 W=32 L=0.15 nf=8}
 C {devices/lab_pin.sym} -2260 -80 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -2400 80 0 0 {name=MIP model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 W=16 L=0.35 nf=4}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -2400 80 0 0 {name=MIP model=pfet_01v8_lvt spiceprefix=X ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 W=48 L=0.35 nf=12}
 C {devices/lab_pin.sym} -2260 80 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1900 120 0 0 {name=CINT0 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1730 120 0 0 {name=CINT1 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}

@@ -12,7 +12,7 @@ from pathlib import Path
 from beryl import InputError, run
 
 ROOT  = Path(__file__).resolve().parents[1]
-FLAGS = ["-g2012", "-Wall", "-Wno-timescale"]
+FLAGS = ["-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl")]
 
 RESET_TOP     = "tb_beryl_seq_reset"
 RESET_SOURCES = ["rtl/tb_beryl_seq_reset.sv", "rtl/beryl_seq.sv"]

@@ -57,6 +57,13 @@ the other two and every backend_check and dump_loop run on commit b4bc74e,
 whose only circuit change is a 1.7 % larger C_PK. The output_window row
 holds its own supply of 1.1 V at every corner.
 
+The range switch and the integrator's steering switches were widened later
+(design review R26, failure note: Steering switches at sf_cold).
+backend_check and dump_loop were run again at the four crossings on commit
+78097da and gave the same figures within the last digit of the table in
+section 2, except the release error at ss_cold_rc_low, 46.5 mV in place of
+46.3 mV. The mirror's rows at the crossings were not run again.
+
 2 Results
 =========
 

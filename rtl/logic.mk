@@ -6,7 +6,7 @@ IVERILOG   ?= iverilog
 VVP        ?= vvp
 LOGIC_DIR  := build/logic
 LOGIC_RTL  := rtl/beryl_seq.sv
-LOGIC_FLAGS = -g2012 -Wall -Wno-timescale
+LOGIC_FLAGS = -g2012 -Wall -Wno-timescale -I rtl
 
 .PHONY: logic logic-test logic-reset logic-bench
 
@@ -26,9 +26,9 @@ $(LOGIC_DIR)/beryl_seq_cosim.vvp: rtl/beryl_seq_cosim.sv $(LOGIC_RTL)
 # Unit testbench
 # ---------------------------------------------------------------------------
 
-$(LOGIC_DIR)/tb_beryl_seq.vvp: rtl/tb_beryl_seq.sv $(LOGIC_RTL)
+$(LOGIC_DIR)/tb_beryl_seq.vvp: rtl/tb_beryl_seq.sv $(LOGIC_RTL) rtl/tb_common.svh
 	@mkdir -p $(@D)
-	$(IVERILOG) $(LOGIC_FLAGS) -s tb_beryl_seq -o $@ $^
+	$(IVERILOG) $(LOGIC_FLAGS) -s tb_beryl_seq -o $@ $(filter %.sv,$^)
 
 logic-test: $(LOGIC_DIR)/tb_beryl_seq.vvp
 	$(VVP) -n $<

@@ -81,12 +81,7 @@ module tb_beryl_seq;
     // Helpers
     // -----------------------------------------------------------------------
 
-    task automatic check(input bit ok, input string what);
-        if (!ok) begin
-            failures++;
-            $display("FAIL at %0t: %s", $time, what);
-        end
-    endtask
+    `include "tb_common.svh"
 
     // $isunknown misreads a concatenation of single bits in Icarus 13, so
     // the outputs are reduced through a packed argument instead.
@@ -113,24 +108,6 @@ module tb_beryl_seq;
         check(range_q === held_range && act_q === held_act,
               $sformatf("held inputs %b %h, expected %b %h %s", range_q, act_q,
                         held_range, held_act, when));
-    endtask
-
-    function automatic logic next_random();
-        lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-        return lfsr[0];
-    endfunction
-
-    function automatic logic [15:0] next_word();
-        logic [15:0] word;
-        for (int bit_index = 0; bit_index < 16; bit_index++)
-            word[bit_index] = next_random();
-        return word;
-    endfunction
-
-    // New inputs every clock, so a late or early capture shows
-    task automatic scramble_inputs();
-        range_in = next_random();
-        act_in   = next_word();
     endtask
 
     // START with fresh inputs, which the next edge must take

@@ -64,3 +64,14 @@ the current that charges the well is a large share of the 16 uA being
 read. That is the likely cause, but the current was not measured
 separately. The row depends on the servo settling inside SETTLE
 (release_vf record).
+
+Later figure
+------------
+
+The range switch was widened afterwards for its own reason (design review
+R26). The clean-clone CI run of commit 78097da then read the 16 uA range at
+1.6 to 20.1 % over the five corners (tt 10.9 to 13.7 %, ss_cold 17.5 to
+20.1 %, sf_cold 15.3 to 17.9 %) and the 64 uA range at -0.7 to 1.9 %. Before
+the change the starved switch had cut the 16-cell current at ss_cold and
+sf_cold by about 2 %, and the rest of the rise was not taken apart. It is not
+a further attempt on the row.

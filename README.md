@@ -58,52 +58,37 @@ in LSB is COUNT / 5 - 4. The blocks and their sources are listed below.
 | beryl_strongarm | xschem | comparator of V_INT against V_TH with its SR latch |
 | beryl_vref_divider | xschem | V_TH and V_RST taps on VREF |
 | beryl_array, beryl_mirror, beryl_backend, beryl_phase, beryl_column | SPICE | upper levels, kit buffers, phase generator and wire loads |
-| beryl_seq | SystemVerilog | sequencer and 8-bit counter, run in ngspice through d_cosim |
+| beryl_seq | SystemVerilog | sequencer, held RANGE and activations, 8-bit counter and overflow, run in ngspice through d_cosim |
+| beryl_column (model) | SystemVerilog | real-number model of the analog column, in `model/`, run under beryl_seq in Icarus |
 
 ## 2 Results
 
-Every figure below comes from the whole run of the project's test command
-on a clean clone with an empty HOME (`.ci/run`, which runs `signoff run` on
-both configurations), on commit 618a505. The mirror core is simulated from its
-extracted layout (Magic, capacitance only, fingers merged), every other
-block from its schematic netlist with junction areas and estimated wire
-loads. The tt columns give the typical corner (1.2 V, 27 C) in each range,
-and the last column the worst case over the five corners of the
-specification (tt, ss_cold, ff_hot, sf_cold and fs_hot).
+The datasheet, `doc/datasheet.rst`, gives every row of the specification and
+of the project with its limit, its typical values, its worst corner and its
+source (transistors with the extracted core, the model, the logic's RTL or
+its routed layout). Its tables are generated from the reports of the last
+clean-clone CI run by `make datasheet`, and its plots by `make images`.
 
-| Row (bench) | Limit | tt, 16 uA | tt, 64 uA | Worst over corners | Status |
-|---|---|---|---|---|---|
-| INL (sweep) | 0.5 LSB | 0.065 LSB | 0.006 LSB | 0.223 LSB, ss_cold, 16 uA | met |
-| Largest forward bias, with the largest steps (sweep) | 0.3 V | 0.207 V | 0.238 V | 0.245 V, ff_hot, 64 uA | met |
-| Input impedance at 100 kHz (zin) | 1 kOhm | | 817 Ohm | 1538 Ohm, fs_hot | open |
-| Full-scale error, 10 mismatch samples (fullscale) | 2 % | 9.0 to 12.0 % | -0.7 to 1.3 % | 13.4 %, sf_cold, 16 uA | open |
-| Output current change over 0.4 V at 1.1 V (outz) | 0.5 % | | 0.198 % | 0.250 %, ff_hot | met |
-| Input-referred noise, estimated from .noise (noise) | 0.1 LSB | 0.0009 LSB | | 0.0010 LSB, fs_hot | met |
-| Misread rows of the written pattern (pattern) | 0 | 0 | | 0 | met |
-| Phase margin of every loop (stability) | 60 deg | 68.0 deg | 69.9 deg | 65.8 deg, ff_hot, 64 uA | met |
-| Settling after power-up and a range change (startup) | 10 us | 1.46 us | 3.76 us | 5.13 us, sf_cold, 64 uA | met |
-| Clocks from START to DONE (convert) | 140 | 138 | 138 | 138 | met |
-| Code of 11 cells at tt (convert) | 10.5 to 11.5 LSB | 10.8 LSB | 10.8 LSB | | met |
-| Code of 11 cells at every corner (convert) | 9 to 13 LSB | 10.8 LSB | 10.8 LSB | 9.2 LSB, ss_cold, 16 uA; 12.8 LSB, ff_hot | met |
-| Power, 16 cells, IREF counted (power) | 250 uW | | 230.7 uW | | met |
-| Area of the drawn core (lvs) | reported | 35 082 um2 | | | reported |
-| V_RWL within 1 % after a range change (startup) | 0.8 us | 0.09 us | 0.12 us | 0.57 us, ff_hot, 64 uA | met |
-| C_INT error after a range change (startup) | 10 mV | 2.2 mV | 1.7 mV | 2.3 mV, ss_cold, 64 uA | met |
-| V_F at the release of QRST (convert) | 0.15 to 0.21 V | 0.177 V | 0.183 V | 0.138 V, fs_hot, 16 uA | open |
-| V_F at the release after the largest steps (fullscale) | 0.15 to 0.21 V | 0.108 to 0.234 V | 0.134 to 0.205 V | 0.071 V, ss_cold, 16 uA | open |
-| Code INL of 0, 8 and 16 cells (codes) | 0.5 LSB | 0.2 LSB | 0.0 LSB | tt only | met |
+The last clean-clone CI run (commit 78097da) ended SIGNOFF PASS for the
+drawn mirror core (`signoff/beryl_mirror_core.toml`) and SIGNOFF OPEN for the
+column (`signoff/beryl.toml`): every row but the four below is met, and the four planted
+faults are caught. The model meets its agreement row at every corner and in
+both ranges (0.2 LSB at most against 0.3), the logic bench and the reset
+test report no failure and no unknown output, and the routed sequencer has
+21.4 ns of setup slack, 0.10 ns of hold slack and no routing violation. The
+rows that stay open, each in `signoff/pending` with its best figure and the
+design note that records its attempts, are listed below.
 
-The last five rows belong to the project's own configuration. The model,
-the logic bench and the logic's flow are not built yet, so their rows are
-open and not measured. The stretch row for INL at a 1.0 V supply is missed
-at ss_cold and sf_cold in the 16 uA range (worst 1.37 LSB), and the tighter
-INL goal of 0.25 LSB is met. Each open row stands in `signoff/pending` with
-its best figure, its reason and the design note that records its attempts.
+| Row | Limit | Worst figure |
+|---|---|---|
+| fullscale, 16 uA range | within 2 % | 20.1 %, ss_cold (the 64 uA range is within 1.9 %) |
+| input_impedance | 1 kOhm | 1538 Ohm, fs_hot (817 Ohm at tt) |
+| release_vf | 0.15 to 0.21 V | 0.144 V, fs_hot, 16 uA range |
+| step_release_vf | 0.15 to 0.21 V | 0.062 V, ss_cold, 16 uA range |
 
-The drawn core has a configuration of its own, `signoff/beryl_mirror_core.toml`,
-whose run ended SIGNOFF PASS: DRC in KLayout and Magic, LVS against its
-sheet, extraction, the planted layout fault, and the core's ratio row
-(0.004 to 0.127 % at 20 uA a unit over the five corners, limit 0.25 %).
+Two cases outside the specification's corners are listed there too: the
+release of C_INT at a crossed corner (slow transistors with fast passives)
+and after an overload at ss_cold.
 
 ## 3 Use
 
@@ -113,55 +98,48 @@ its extraction, and the logic.
 
 | Command | What it does |
 |---|---|
-| `.ci/main` | main job: the convert bench at tt in the 16 uA range, whose second conversion holds 11 cells; its last line reads, for example, `main: COUNT 74 (nominal 75), code 10.80 LSB (nominal 11), corner tt, range 16 uA, 11 active cells`. It takes about 7 minutes on one core, of which the conversion is about 6. |
+| `.ci/main` | main job: the convert bench at tt in the 16 uA range, whose second conversion holds 11 cells; its last line reads, for example, `main: COUNT 74 (nominal 75), code 10.80 LSB (nominal 11), corner tt, range 16 uA, 11 active cells`. It runs the model's block decks, the transistor conversion and the model, in about 8 minutes on one core. |
 | `.ci/run` | the tests: netlists, layout, extraction, logic, the sequencer's unit testbench, pytest, then `make check`, which prints `signoff/pending` and runs `signoff run` on `signoff/beryl_mirror_core.toml` and `signoff/beryl.toml` |
 
 The project needs `signoff`, the sign-off command installed on the machine,
-besides xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog and the
-sky130A PDK. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item is listed in `signoff/pending`, which is the list of
-unmet figures and of the parts not built yet.
+besides xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, OpenROAD
+with its flow scripts, Yosys and the sky130A PDK. Only a verdict of SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`, which is the list of unmet figures and of the parts not
+built yet.
 
-Single-block design checks run outside CI through `make seq-check`,
-`make backend-check`, `make dump-loop` and `make replica-check`, and the
-Makefile states what each one shows. `make images` redraws
-`doc/img/beryl_mirror_core.png` from the GDS with `tools/layout_png.py`.
+Work outside CI runs through the make targets below. The Makefile states
+what each one shows.
+
+| Target | What it does |
+|---|---|
+| `make seq-check`, `backend-check`, `dump-loop`, `replica-check` | single-block design checks at tt |
+| `make logic-test`, `logic-reset`, `logic-bench` | the sequencer's unit testbench, its reset test and the bench around the model, in Icarus |
+| `make model-records` | the model's code sweeps and 10 000 random conversions a range at each corner, into `doc/model_records_tables.rst` and two plots (needs matplotlib) |
+| `make datasheet`, `make images` | the datasheet's tables and plots from a whole sign-off run in `build/signoff` (the plots need matplotlib) |
 
 The last whole run of `.ci/run` on a clean clone with an empty HOME, on
-commit 618a505, took 16.6 minutes on 8 cores. It ended SIGNOFF PASS for
-`signoff/beryl_mirror_core.toml` and SIGNOFF OPEN for `signoff/beryl.toml`.
-
-### 3.1 IREF pin
-
-IREF takes a 16 uA reference current, which the replica sinks while it holds
-the pin at the V_F reference. The table below gives the pin's compliance over
-the five corners and both ranges (design note: IREF pin compliance).
-
-| Quantity | Value |
-|---|---|
-| Pin voltage in regulation | 0.155 to 0.180 V below VDD |
-| Pin voltage over which full scale holds | 0.72 V to VDD - 0.01 V |
-| Source output resistance for which full scale holds | at least 10 kOhm |
-| Start-up | from any source that delivers the current at or below VDD; the pin never needs to rise above VDD |
-
-Full scale is referred to the current that enters the pin. The benches feed
-it from a kit pfet source (`benches/iref_source.inc`) that delivers 15.88 to
-15.99 uA at the pin.
+commit 78097da, took 23.6 minutes on 8 cores.
 
 ## 4 Documents
 
 The design notes, the failure notes and the records of the attempts on
 missed rows are in `doc/`.
 
-- `doc/design_review.rst` holds the review table of the plan and of the
-  first transistor cut (R1 to R25), with the bench that checks each case.
+- `doc/datasheet.rst` is the datasheet: pins with the IREF compliance,
+  operating conditions, the conversion, every figure with its source, the
+  model records and the main curves.
+- `doc/design_review.rst` holds the review table of the plan, of the first
+  transistor cut and of the model, logic and flow (R1 to R29), with the bench
+  that checks each case.
 - `doc/notes/` holds the design notes: the first-cut figures on the repaired
   benches, the mirror's hand sizing, the core's layout, the integrator's
-  sizing, the error budget of the main row, the replica and the IREF pin.
+  sizing, the error budget of the main row, the replica, the IREF pin, the
+  model's parameters and equations, the logic and the flow.
 - `doc/attempts/` holds the recorded attempts on each row that is still
   missed, which `signoff/pending` names.
 - `doc/failures/` holds a short note on each design failure met so far, with
   its cause and fix.
 - `doc/crossings.rst` holds the runs at crossed corners, with the command of
   each.
-- `doc/img/beryl_mirror_core.png` shows the drawn core.
+- `doc/img/` holds the datasheet's plots and the drawn core.

@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 from beryl import InputError
+from beryl.logic import compile_bench
 
 ROOT    = Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/beryl_seq.sv", "model/beryl_column.sv", "model/beryl_column_run.sv"]
@@ -68,14 +69,8 @@ def read_parameters(path):
 
 def compile_model(folder):
     """The sequencer and the model, built into folder."""
-    image = Path(folder) / "column.vvp"
-    image.parent.mkdir(parents=True, exist_ok=True)
-    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "beryl_column_run",
-                           "-o", str(image), *[str(ROOT / source) for source in SOURCES]],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise InputError(f"the model does not compile: {done.stderr.strip()}")
-    return image
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    return compile_bench(folder, "beryl_column_run", SOURCES)
 
 
 def convert(image, parameter_path, conversions, folder, name="model"):

@@ -144,7 +144,6 @@ module beryl_column (
 
     task automatic update_bitline();
         real i_zero;
-        real i_held;
 
         cells  = active_cells(act, weight);
         r      = range64 ? 1 : 0;
@@ -153,10 +152,9 @@ module beryl_column (
             v_f  = vf_release[r];
             i_bl = cell_current(v_f);
         end else begin
-            i_held = i_zero * (1.0 + cell_gds[r] * (vf_unit - vf_release[r] + r_in[r] * i_sampled))
-                   / (1.0 + i_zero * cell_gds[r] * r_in[r]);
-            i_bl   = i_held;
-            v_f    = vf_release[r] + r_in[r] * (i_bl - i_sampled);
+            i_bl = i_zero * (1.0 + cell_gds[r] * (vf_unit - vf_release[r] + r_in[r] * i_sampled))
+                 / (1.0 + i_zero * cell_gds[r] * r_in[r]);
+            v_f  = vf_release[r] + r_in[r] * (i_bl - i_sampled);
         end
         i_int = mirror_ratio(i_bl) * i_bl;
     endtask

@@ -9,6 +9,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from rst_table import indent, table
+
 ROOT     = Path(__file__).resolve().parents[1]
 SOURCES  = {"logic": "RTL in Icarus", "flow": "routed logic, OpenROAD",
             "beryl_mirror_core": "drawn layout"}
@@ -107,14 +109,6 @@ def report_rows(run, configuration, ranges=(0, 1)):
     return report["verdict"], lines
 
 
-def table(header, lines):
-    widths = [max(len(line[index]) for line in [header] + lines) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-    text += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)) for line in lines]
-    return "\n".join(text + [rule])
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("signoff", help="build/signoff of a whole sign-off run")
@@ -144,10 +138,6 @@ for the drawn mirror core (signoff/beryl_mirror_core.toml).
 {indent(table(header[:3] + ["tt"] + header[5:], core))}
 """
     Path(arguments.output).write_text(text)
-
-
-def indent(text):
-    return "\n".join("   " + line for line in text.splitlines())
 
 
 if __name__ == "__main__":

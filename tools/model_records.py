@@ -5,12 +5,18 @@
 import argparse
 import json
 import statistics
+import sys
 from pathlib import Path
 
 import matplotlib
 
+from rst_table import indent, table
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from beryl.records import errors as code_errors, trimmed  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 RANGES  = {"0": "16 uA", "1": "64 uA"}
@@ -26,20 +32,10 @@ def load(folder):
     return records
 
 
-def table(header, rows):
-    widths = [max(len(str(row[index])) for row in [header] + rows) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    return "\n".join(lines + [rule])
-
-
 def errors(entry):
+    """Raw and trimmed errors of a range's random conversions."""
     codes, dots = entry["codes_random"], entry["dots"]
-    zero, full = entry["codes"][0], entry["codes"][16]
-    raw  = [code - dot for code, dot in zip(codes, dots)]
-    trim = [16 * (code - zero) / (full - zero) - dot for code, dot in zip(codes, dots)]
-    return raw, trim
+    return code_errors(codes, dots), trimmed(codes, dots, entry["codes"][0], entry["codes"][16])
 
 
 def main():
@@ -106,10 +102,6 @@ the real-number model with the block parameters measured at that corner.
     axes[1].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(images / "model_error.png", dpi=90)
-
-
-def indent(text):
-    return "\n".join("   " + line for line in text.splitlines())
 
 
 if __name__ == "__main__":

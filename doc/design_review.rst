@@ -251,5 +251,5 @@ below. Each was found by a run named in its row.
    * - R29
      - At ngspice's default reltol of 1e-3 the comparator decided 1 with V_INT 5 mV below V_TH in the packet deck.
      - margin
-     - The block decks that read the comparator run at 1e-4. The transistor conversion keeps the default, because 1e-4 costs more CPU time than CI allows (design note: Column model, section 4).
+     - The packet deck, which reads the comparator, runs at 1e-4. The transistor conversion keeps the default, because 1e-4 costs more CPU time than CI allows (design note: Column model, section 4).
      - packet, convert (model_agreement)

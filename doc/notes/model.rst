@@ -79,8 +79,8 @@ in its run folder, runs the model on the transistor deck's sequence (16
 cells in the other range, then 11 cells), and prints the model's code and
 its distance from the transistor code (code_error_lsb). It then runs the
 model's code sweep, 0 to 16 cells back to back, and prints its endpoint
-INL (model_code_inl_lsb). The long records in the next note run on the same
-parameters.
+INL (model_code_inl_lsb). The long records (``make model-records``, datasheet
+section 6) run on the same parameters.
 
 4 Limits
 --------
@@ -92,9 +92,11 @@ transistors start higher (design review R28), and the model does not
 follow them there.
 
 The transistor conversion runs at ngspice's default reltol of 1e-3, where
-the packet deck saw the comparator decide 1 with V_INT 5 mV below V_TH.
-The block decks that read the comparator run at 1e-4. The same convert deck
-at 1e-4 took more than twice the CPU time of the default at tt, which the
-30 minutes of CI cannot hold at ten corners and ranges, so a decision near
-the threshold can still differ by one count between the transistor
-conversion and the model.
+the packet deck saw the comparator decide 1 with V_INT 5 mV below V_TH, so
+the packet deck runs at 1e-4. The convert deck at 1e-4 (``signoff sim
+signoff/beryl.toml convert --corner tt --at range64=0`` on a copy of commit
+39907b2, schematic leaves and the extracted core) took 15.2 minutes for its
+transistor conversion against about 7 at the default, with the same COUNT
+of 74. Ten such runs do not fit the 30 minutes of CI, so a decision near the
+threshold can still differ by one count between the transistor conversion
+and the model.

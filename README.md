@@ -69,7 +69,7 @@ source (transistors with the extracted core, the model, the logic's RTL or
 its routed layout). Its tables are generated from the reports of the last
 clean-clone CI run by `make datasheet`, and its plots by `make images`.
 
-The last clean-clone CI run (commit 548542a) ended SIGNOFF PASS for the
+The last clean-clone CI run (commit 69f8515) ended SIGNOFF PASS for the
 drawn mirror core (`signoff/beryl_mirror_core.toml`) and SIGNOFF OPEN for the
 column (`signoff/beryl.toml`): every row but the four below is met, and the four planted
 faults are caught. The model meets its agreement row at every corner and in
@@ -119,7 +119,7 @@ what each one shows.
 | `make datasheet`, `make images` | the datasheet's tables and plots from a whole sign-off run in `build/signoff` (the plots need matplotlib) |
 
 The last whole run of `.ci/run` on a clean clone with an empty HOME, on
-commit 548542a, took 21.9 minutes on 8 cores. Later commits touch documents only.
+commit 69f8515, took 23.5 minutes on 8 cores. Later commits touch documents only.
 
 ## 4 Documents
 

@@ -2,6 +2,7 @@ codes: conversions of 16, 0 and 8 cells back to back
 * ---------------------------------------------------------------------------
 * codes.sp  code linearity over 0, 8 and 16 cells
 * ---------------------------------------------------------------------------
+.include sequence.inc
 .include iref_source.inc
 .include ../cells/spice/beryl_column.sp
 
@@ -13,7 +14,7 @@ iiref  iref_gate 0 16u
 xiref  iref iref_gate vdd iref_source
 
 * Clock and reset, 1 ns edges through 1 kOhm
-vclk   clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+vclk   clk_source 0 pulse(0 {vdd} {tfirst-2*tclk} 1n 1n {tclk/2-1n} {tclk})
 rclk   clk_source clk 1k
 vrst   rst_source 0 pwl(0 0 120n 0 121n {vdd})
 rrst   rst_source rst_n 1k
@@ -30,18 +31,18 @@ rrange range_source range 1k
 * ---------------------------------------------------------------------------
 * Three conversions, each from a different previous state
 * ---------------------------------------------------------------------------
-* 16 cells after idle (START seen at 250 ns, DONE at 13.95 us), 0 cells
+* 16 cells after idle (START seen at tfirst, DONE at tdone1), 0 cells
 * after 16, then 8 cells after 0. Each later START is held through the LATCH
 * clock of the conversion before, so it starts on that DONE edge. The
 * activations change with START, as RANGE and ACT are sampled there. Until
 * the first START the logic holds its reset state of 0 cells in the 16 uA
 * range, so the first conversion in the 64 uA range also changes range.
-vstart start_source 0 pwl(0 0 180n 0 181n {vdd} 280n {vdd} 281n 0
-+      13.98u 0 13.981u {vdd} 14.08u {vdd} 14.081u 0
-+      27.78u 0 27.781u {vdd} 27.88u {vdd} 27.881u 0)
+vstart start_source 0 pwl(0 0 {tfirst-70n} 0 {tfirst-69n} {vdd} {tfirst+30n} {vdd} {tfirst+31n} 0
++      {tdone1+30n} 0 {tdone1+31n} {vdd} {tdone1+130n} {vdd} {tdone1+131n} 0
++      {tdone2+30n} 0 {tdone2+31n} {vdd} {tdone2+130n} {vdd} {tdone2+131n} 0)
 rstart start_source start 1k
-vact_low  act_low  0 pwl(0 {vdd} 13.98u {vdd} 13.981u 0 27.78u 0 27.781u {vdd})
-vact_high act_high 0 pwl(0 {vdd} 13.98u {vdd} 13.981u 0)
+vact_low  act_low  0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} 0 {tdone2+30n} 0 {tdone2+31n} {vdd})
+vact_high act_high 0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} 0)
 ract0 act_low act0 1k
 ract1 act_low act1 1k
 ract2 act_low act2 1k
@@ -73,7 +74,8 @@ rwblb wblb_source wblb 1k
 set num_threads=1
 save clk start done rst_int dec vdd count0 count1 count2 count3 count4 count5 count6 count7
 + xcol.xbackend.v_int xcol.xbackend.v_rst
-tran 2n 42u
+let tend = tdone3 + 250n
+tran 2n $&tend
 
 let half = v(vdd)[0] / 2
 let failed = 0

@@ -1,6 +1,7 @@
 * ---------------------------------------------------------------------------
 * convert.sp  two conversions back to back through the whole column
 * ---------------------------------------------------------------------------
+.include sequence.inc
 .include iref_source.inc
 .include ../cells/spice/beryl_column.sp
 
@@ -12,7 +13,7 @@ iiref  iref_gate 0 16u
 xiref  iref iref_gate vdd iref_source
 
 * Clock and reset, 1 ns edges through 1 kOhm
-vclk   clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+vclk   clk_source 0 pulse(0 {vdd} {tfirst-2*tclk} 1n 1n {tclk/2-1n} {tclk})
 rclk   clk_source clk 1k
 vrst   rst_source 0 pwl(0 0 120n 0 121n {vdd})
 rrst   rst_source rst_n 1k
@@ -23,18 +24,19 @@ rrst   rst_source rst_n 1k
 vwwl   wwl_source 0 pwl(0 {vdd} 140n {vdd} 141n 0)
 rwwl   wwl_source wwl 1k
 
-* First conversion: 16 cells in the other range, taken at START (250 ns)
+* First conversion: 16 cells in the other range, taken at START (tfirst)
 * from the reset state of the logic, 0 cells in the 16 uA range.
-* At its DONE (13.95 us) RANGE and the activations change, and START is held
+* At its DONE (tdone1) RANGE and the activations change, and START is held
 * through the LATCH clock, so the second conversion takes them on the edge
-* that ends DONE (14.05 us).
+* that ends DONE.
 .param first = {1 - range64}
-vrange range_source 0 pwl(0 {first*vdd} 13.98u {first*vdd} 13.981u {range64*vdd})
+vrange range_source 0 pwl(0 {first*vdd} {tdone1+30n} {first*vdd} {tdone1+31n} {range64*vdd})
 rrange range_source range 1k
-vstart start_source 0 pwl(0 0 180n 0 181n {vdd} 280n {vdd} 281n 0 13.98u 0 13.981u {vdd} 14.08u {vdd} 14.081u 0)
+vstart start_source 0 pwl(0 0 {tfirst-70n} 0 {tfirst-69n} {vdd} {tfirst+30n} {vdd} {tfirst+31n} 0
++      {tdone1+30n} 0 {tdone1+31n} {vdd} {tdone1+130n} {vdd} {tdone1+131n} 0)
 rstart start_source start 1k
 vact_on  act_on  0 {vdd}
-vact_off act_off 0 pwl(0 {vdd} 13.98u {vdd} 13.981u 0)
+vact_off act_off 0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} 0)
 ract0 act_on act0 1k
 ract1 act_on act1 1k
 ract2 act_on act2 1k
@@ -67,7 +69,8 @@ rwblb wblb_source wblb 1k
 set num_threads=1
 save clk start done rst_int dec range vdd count0 count1 count2 count3 count4 count5 count6 count7
 + xcol.xbackend.v_int xcol.xbackend.v_rst xcol.xbackend.top xcol.xbackend.bottom xcol.rbl xcol.vrwl
-tran 2n 28.2u
+let tend = tdone2 + 450n
+tran 2n $&tend
 wrdata vint.txt v(xcol.xbackend.v_int)
 
 let half = v(vdd)[0] / 2
@@ -75,7 +78,7 @@ meas tran start_rise when v(start)=$&half rise=2
 meas tran done_rise  when v(done)=$&half rise=2
 meas tran done_fall  when v(done)=$&half fall=2
 meas tran release    when v(rst_int)=$&half fall=2
-let cycles = ceil((done_fall - start_rise) / 100n)
+let cycles = ceil((done_fall - start_rise) / tclk)
 echo "cycles = $&cycles"
 
 let sample = done_rise + 50n
@@ -96,11 +99,14 @@ echo "code_lsb = $&code_lsb"
 * Second conversion: release, peak and plates
 meas tran vint_release find v(xcol.xbackend.v_int) at=$&release
 meas tran vrst_release find v(xcol.xbackend.v_rst) at=$&release
-meas tran rbl_release  find v(xcol.rbl) at=$&release
 let vint_release_error_v = vint_release - vrst_release
-let vf_release_v = v(vdd)[0] - rbl_release
 echo "vint_release_error_v = $&vint_release_error_v"
-echo "vf_release_v = $&vf_release_v"
+
+* V_F over the window from 1 us after the release
+let vf_conversion = v(vdd) - v(xcol.rbl)
+let vf_from = release + 1u
+meas tran vf_release_min_v min vf_conversion from=$&vf_from to=$&done_rise
+meas tran vf_release_max_v max vf_conversion from=$&vf_from to=$&done_rise
 meas tran vint_peak_v max v(xcol.xbackend.v_int) from=$&release to=$&done_rise
 let top_low    = -v(xcol.xbackend.top)
 let bottom_low = -v(xcol.xbackend.bottom)

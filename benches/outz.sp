@@ -1,12 +1,12 @@
 * ---------------------------------------------------------------------------
 * outz.sp  mirrored current over the integrator window
 * ---------------------------------------------------------------------------
+.include sequence.inc
 .include frontend.inc
 
 * Zero cells until 2 us, then 16 cells with QRST asserted for SETTLE, then
 * QRST open while V_INT steps through the window.
 .param tstep   = 2u
-.param tsettle = 0.8u
 
 * Supplies and control, 1 ns edges through 1 kOhm
 vdd    vdd     0 {vdd}

@@ -1,6 +1,7 @@
 * ---------------------------------------------------------------------------
 * power.sp  supply power of the whole column, all cells active
 * ---------------------------------------------------------------------------
+.include sequence.inc
 .include iref_source.inc
 .include ../cells/spice/beryl_column.sp
 
@@ -15,7 +16,7 @@ vbench bench 0 {vdd}
 xiref  iref iref_gate bench iref_source
 
 * Clock and reset, 1 ns edges through 1 kOhm
-vclk   clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+vclk   clk_source 0 pulse(0 {vdd} {tfirst-2*tclk} 1n 1n {tclk/2-1n} {tclk})
 rclk   clk_source clk 1k
 vrst   rst_source 0 pwl(0 0 120n 0 121n {vdd})
 rrst   rst_source rst_n 1k
@@ -27,10 +28,11 @@ vwwl   wwl_source 0 pwl(0 {vdd} 140n {vdd} 141n 0)
 rwwl   wwl_source wwl 1k
 
 * The logic holds 0 cells in the 16 uA range from reset until it takes RANGE
-* and the activations at START (250 ns).
+* and the activations at START (tfirst), so the conversion also carries the
+* range change and the largest step in SETTLE.
 vrange range_source 0 {range64*vdd}
 rrange range_source range 1k
-vstart start_source 0 pwl(0 0 180n 0 181n {vdd} 280n {vdd} 281n 0)
+vstart start_source 0 pwl(0 0 {tfirst-70n} 0 {tfirst-69n} {vdd} {tfirst+30n} {vdd} {tfirst+31n} 0)
 rstart start_source start 1k
 vact_on act_on 0 {vdd}
 ract0 act_on act0 1k
@@ -63,17 +65,20 @@ rwblb wblb_source wblb 1k
 
 .control
 set num_threads=1
-save vdd vrefin#branch vdd#branch v.xiref.vpin#branch
-tran 2n 8.1u
+save vdd done vrefin#branch vdd#branch v.xiref.vpin#branch
+let tend = tdone1 + 250n
+tran 2n $&tend
 
-* Twenty clocks of INTEGRATE, from the 51st
-* The window opens 5.8 us after START, to leave out the settling of the bias
-* and mirror from the range change there (under 4 us at tt in the startup
-* bench).
-meas tran supply_current avg i(vdd)    from=6.05u to=8.05u
-meas tran vref_current   avg i(vrefin) from=6.05u to=8.05u
-meas tran iref_current   avg i(v.xiref.vpin) from=6.05u to=8.05u
+* One whole conversion, from the edge that takes START to the end of DONE
+let half = v(vdd)[0] / 2
+meas tran done_fall when v(done)=$&half fall=1
+let from = tfirst
+meas tran supply_current avg i(vdd)    from=$&from to=$&done_fall
+meas tran vref_current   avg i(vrefin) from=$&from to=$&done_fall
+meas tran iref_current   avg i(v.xiref.vpin) from=$&from to=$&done_fall
+let clocks = (done_fall - from) / tclk
 let power_uw = -1e6 * (v(vdd)[0] * (supply_current - iref_current) + 0.9 * vref_current)
+echo "power_clocks = $&clocks"
 echo "power_uw = $&power_uw"
 .endc
 .end

@@ -13,3 +13,15 @@
 .csparam tclk       = {tclk}
 .csparam tsettle    = {tsettle}
 .csparam tintegrate = {tintegrate}
+
+* Conversions started by START, from the edge that takes START to the rise
+* of DONE, and from that edge on for a conversion chained on DONE
+.param tdone      = {(nsettle + nintegrate + 1)*tclk}
+.param tfirst     = 250n
+.param tdone1     = {tfirst + tdone}
+.param tdone2     = {tdone1 + tclk + tdone}
+.param tdone3     = {tdone2 + tclk + tdone}
+.csparam tfirst   = {tfirst}
+.csparam tdone1   = {tdone1}
+.csparam tdone2   = {tdone2}
+.csparam tdone3   = {tdone3}

@@ -1,6 +1,7 @@
 * ---------------------------------------------------------------------------
 * sweep.sp  mirrored current against active cells, staircase
 * ---------------------------------------------------------------------------
+.include sequence.inc
 .include frontend.inc
 
 * Period k starts with QRST asserted for SETTLE and the activations changed
@@ -8,7 +9,6 @@
 * 16 hold k cells, period 17 drops to zero cells and period 18 returns to 16.
 .param tinit   = 2u
 .param tstep   = 2u
-.param tsettle = 0.8u
 .param tlead   = 10n
 .func  tk(k) {tinit + k*tstep + tlead}
 
@@ -67,7 +67,6 @@ tran 5n 40u 0 10n
 
 let tinit   = 2u
 let tstep   = 2u
-let tsettle = 0.8u
 let iout    = i(vint)
 
 * Forward bias of the p-diffusions in the RBL well, from the first step on
@@ -94,8 +93,8 @@ echo "* k current" > sweep_current.txt
 let period = 0
 while period <= 18
   let t_release = tinit + period*tstep + tsettle
-  let t1 = tinit + period*tstep + 1.2u
-  let t2 = tinit + period*tstep + 1.9u
+  let t1 = t_release + 0.4u
+  let t2 = t_release + 1.1u
   meas tran icell avg iout from=$&t1 to=$&t2
   meas tran rbl_release find v(rbl) at=$&t_release
   meas tran vint_read avg v(out) from=$&t1 to=$&t2

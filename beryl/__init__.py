@@ -49,6 +49,30 @@ def read_rows(name):
     return path, rows
 
 
+def read_values(name, keys):
+    """Values from ngspice print lines "plot.name = value", keyed by the name's last part; every key must be there."""
+    path, text = read_text(name)
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split("=")
+        if len(fields) != 2 or len(fields[0].split()) != 1 or len(fields[1].split()) != 1:
+            raise InputError(f"{path}:{number}: not a line of name = value: {line.strip()!r}")
+        key = fields[0].strip().split(".")[-1]
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise InputError(f"{path}:{number}: {fields[1].strip()!r} is not a number") from None
+        if not math.isfinite(value):
+            raise InputError(f"{path}:{number}: {key} is not finite")
+        values[key] = value
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise InputError(f"{path}: no value for {', '.join(missing)}")
+    return path, values
+
+
 def run(main, program):
     """Run a command-line main, turning an input error into a message and exit status 1."""
     try:

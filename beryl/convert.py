@@ -10,8 +10,8 @@ from beryl import model, spice
 
 BENCHES = spice.ROOT / "benches"
 
-TRANSISTOR_FIGURES = ["cycles", "count", "code_lsb", "vint_release_error_v", "vf_release_v",
-                      "vint_peak_v", "plate_fwd_v"]
+TRANSISTOR_FIGURES = ["cycles", "count", "code_lsb", "vint_release_error_v", "vf_release_min_v",
+                      "vf_release_max_v", "vint_peak_v", "plate_fwd_v"]
 
 ALL_ROWS      = 0xffff
 MEASURED_ACTS = 0x07ff    # 11 cells
@@ -78,6 +78,8 @@ def main():
 
     for name, value in transistor.items():
         print(f"{name} = {value:.6g}")
+    for name in ("vf_release_min_v", "vf_release_max_v"):
+        print(f"vf_release_v = {transistor[name]:.6g}")
     for name, value in values.items():
         print(f"model_{name} = {value:.6g}")
     print(f"model_count = {counts[1]}")

@@ -79,12 +79,19 @@ signoff: all
 	signoff run signoff/beryl.toml
 
 # Main job: the convert bench at tt, 16 uA range. Its second conversion
-# holds 11 cells, and the last line sums it up. The summary fails when the
+# holds the deck's measured cells, and the last line sums it up. The stage
+# lines of the bench's log are shown as they come. The summary fails when the
 # conversion printed no COUNT, so signoff sim's own status is left to it.
+MAIN_LOG := build/main/spec/convert/tt_range64_0.0/command.log
+
 main: all
 	rm -rf build/main
-	-signoff sim signoff/beryl.toml convert --corner tt --at range64=0 --out build/main -j 1
-	$(PYTHON) -m beryl.summary build/main/spec/convert/tt_range64_0.0/command.log --corner tt --range64 0 --cells 11
+	@echo "main: convert at tt, 16 uA range, log in $(MAIN_LOG)"
+	-signoff sim signoff/beryl.toml convert --corner tt --at range64=0 --out build/main -j 1 & sim=$$!; \
+	  until [ -f $(MAIN_LOG) ] || ! kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	  tail --pid=$$sim -n +1 -F $(MAIN_LOG) 2>/dev/null | grep --line-buffered '^convert:'; \
+	  wait $$sim
+	$(PYTHON) -m beryl.summary $(MAIN_LOG) --corner tt --range64 0
 
 # ---------------------------------------------------------------------------
 # Design checks of single blocks, outside CI

@@ -35,24 +35,43 @@ rrange range_source range 1k
 vstart start_source 0 pwl(0 0 {tfirst-70n} 0 {tfirst-69n} {vdd} {tfirst+30n} {vdd} {tfirst+31n} 0
 +      {tdone1+30n} 0 {tdone1+31n} {vdd} {tdone1+130n} {vdd} {tdone1+131n} 0)
 rstart start_source start 1k
-vact_on  act_on  0 {vdd}
-vact_off act_off 0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} 0)
-ract0 act_on act0 1k
-ract1 act_on act1 1k
-ract2 act_on act2 1k
-ract3 act_on act3 1k
-ract4 act_on act4 1k
-ract5 act_on act5 1k
-ract6 act_on act6 1k
-ract7 act_on act7 1k
-ract8 act_on act8 1k
-ract9 act_on act9 1k
-ract10 act_on act10 1k
-ract11 act_off act11 1k
-ract12 act_off act12 1k
-ract13 act_off act13 1k
-ract14 act_off act14 1k
-ract15 act_off act15 1k
+
+* Activations, every row in the first conversion and the rows below
+* measured_cells in the second
+.param measured_cells = 11
+.csparam measured_cells = {measured_cells}
+vact0  act0_s  0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(0 < measured_cells)})
+ract0  act0_s  act0 1k
+vact1  act1_s  0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(1 < measured_cells)})
+ract1  act1_s  act1 1k
+vact2  act2_s  0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(2 < measured_cells)})
+ract2  act2_s  act2 1k
+vact3  act3_s  0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(3 < measured_cells)})
+ract3  act3_s  act3 1k
+vact4  act4_s  0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(4 < measured_cells)})
+ract4  act4_s  act4 1k
+vact5  act5_s  0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(5 < measured_cells)})
+ract5  act5_s  act5 1k
+vact6  act6_s  0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(6 < measured_cells)})
+ract6  act6_s  act6 1k
+vact7  act7_s  0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(7 < measured_cells)})
+ract7  act7_s  act7 1k
+vact8  act8_s  0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(8 < measured_cells)})
+ract8  act8_s  act8 1k
+vact9  act9_s  0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(9 < measured_cells)})
+ract9  act9_s  act9 1k
+vact10 act10_s 0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(10 < measured_cells)})
+ract10 act10_s act10 1k
+vact11 act11_s 0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(11 < measured_cells)})
+ract11 act11_s act11 1k
+vact12 act12_s 0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(12 < measured_cells)})
+ract12 act12_s act12 1k
+vact13 act13_s 0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(13 < measured_cells)})
+ract13 act13_s act13 1k
+vact14 act14_s 0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(14 < measured_cells)})
+ract14 act14_s act14 1k
+vact15 act15_s 0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(15 < measured_cells)})
+ract15 act15_s act15 1k
 
 * ---------------------------------------------------------------------------
 * Sequencer through d_cosim and the column
@@ -80,6 +99,7 @@ meas tran done_fall  when v(done)=$&half fall=2
 meas tran release    when v(rst_int)=$&half fall=2
 let cycles = ceil((done_fall - start_rise) / tclk)
 echo "cycles = $&cycles"
+echo "cells = $&measured_cells"
 
 let sample = done_rise + 50n
 meas tran level0 find v(count0) at=$&sample

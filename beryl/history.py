@@ -102,7 +102,9 @@ def window_mean(time, values, start, end):
 def memory(time, current, release, end):
     """Charge of the current against its settled value from the release until it stays within the band.
 
-    Returns (charge in C, settled current in A, settling time after the release in s). The settled
+    Returns (charge in C, settled current in A, settling time after the release in s, centroid in s).
+    The centroid is the mean time after the release weighted by the current's distance from its
+    settled value, which is the time constant of an exponential. The settled
     current is the mean of the last TAIL of the segment; the deck's span is too short when the
     current leaves the band later than GUARD before the end or still drifts between the last two
     TAIL windows."""
@@ -124,9 +126,14 @@ def memory(time, current, release, end):
                          f"{(settled - release) * 1e6:.3f} us after the release at {release * 1e6:.3f} us, "
                          f"within {GUARD * 1e6:g} us of the span's end")
 
+    if settled == release:
+        return 0.0, final, 0.0, 0.0
     grid = np.union1d(time[(time > release) & (time < settled)], [release, settled])
-    charge = float(np.trapezoid(np.interp(grid, time, current) - final, grid)) if settled > release else 0.0
-    return charge, final, settled - release
+    error = np.interp(grid, time, current) - final
+    charge = float(np.trapezoid(error, grid))
+    weight = float(np.trapezoid(np.abs(error), grid))
+    centroid = float(np.trapezoid(np.abs(error) * (grid - release), grid) / weight) if weight > 0 else 0.0
+    return charge, final, settled - release, centroid
 
 
 def extremes(time, values, start, end):
@@ -151,13 +158,10 @@ def fullscale_error(static, memories):
     return static_pct, worst
 
 
-def measure(static, waves):
-    """Figures of the deck, in printing order, as (name, value) pairs."""
-    window = static["tintegrate"]
-    lsb = (static["iref16"] + static["iref0"]) / 2 / CELLS
+def steps(static, waves):
+    """Charge (C), settled current (A) and centroid (s) of each step, by step name, and the figures of each."""
+    found = {}
     figures = []
-    memories = {}
-    history = {}
     for transient, wave in waves.items():
         spans = segments(wave)
         if len(spans) != 2:
@@ -165,15 +169,13 @@ def measure(static, waves):
         time = wave["time"]
         settled_currents = []
         for step, (release, end) in zip(STEPS[transient], spans):
-            charge, final, settle = memory(time, wave["i(vint)"], release, end)
+            charge, final, settle, centroid = memory(time, wave["i(vint)"], release, end)
             settled_currents.append(final)
-            memories[step] = charge / (final * window)
-            history[step] = charge / (lsb * window)
+            found[step] = {"charge": charge, "current": final, "centroid": centroid}
             vf = wave["v(vdd)"] - wave["v(rbl)"]
             vf_low, vf_high = extremes(time, vf, release + VF_LAG, end)
-            figures += [(f"memory_{step}_pct", 100 * memories[step]),
-                        (f"history_{step}_lsb", history[step]),
-                        (f"settle_{step}_us", settle * 1e6),
+            figures += [(f"settle_{step}_us", settle * 1e6),
+                        (f"centroid_{step}_us", centroid * 1e6),
                         ("vf_step_release_v", vf_low),
                         ("vf_step_release_v", vf_high)]
 
@@ -193,6 +195,21 @@ def measure(static, waves):
             raise InputError(f"{transient}: settled currents {settled_currents[0]:.4e} then "
                              f"{settled_currents[1]:.4e} A do not follow the order of its steps")
 
+    return found, figures
+
+
+def lsb_charge(static):
+    """Charge of one LSB over the conversion: a cell's share of the IREF pin current for INTEGRATE."""
+    return (static["iref16"] + static["iref0"]) / 2 / CELLS * static["tintegrate"]
+
+
+def measure(static, waves):
+    """Figures of the deck, in printing order, as (name, value) pairs."""
+    found, figures = steps(static, waves)
+    memories = {step: value["charge"] / (value["current"] * static["tintegrate"]) for step, value in found.items()}
+    history = {step: value["charge"] / lsb_charge(static) for step, value in found.items()}
+    for step in found:
+        figures += [(f"memory_{step}_pct", 100 * memories[step]), (f"history_{step}_lsb", history[step])]
     static_pct, error_pct = fullscale_error(static, memories)
     figures += [("iref_ua", 1e6 * (static["iref16"] + static["iref0"]) / 2),
                 ("fs_static_pct", static_pct),

@@ -2,6 +2,7 @@
 # model.py  parameters and conversions of the column model
 # ---------------------------------------------------------------------------
 
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -12,6 +13,8 @@ from beryl.logic import compile_bench
 ROOT    = Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/beryl_seq.sv", "model/beryl_column.sv", "model/beryl_column_run.sv"]
 RESULT  = re.compile(r"^conversion (\d+) range (\d) cells (\d+) count (\d+) overflow ([01])$")
+MEMORY  = re.compile(r"^memory (\d+) charge (\S+)$")
+TAU_MIN = 10e-9     # shortest time constant given to the memory charge
 
 VF_UNIT   = 0.18    # V_F at which the unit deck reads the cells
 V_INT_REF = 0.45    # V_INT at which the mirror deck reads the ratio
@@ -22,8 +25,46 @@ PACKET_FIGURES = ["c_int_f", "q_pk0_c", "q_pk_slope_f", "v_th_v", "v_trip_v", "v
                   "release_error_4u_v", "release_error_v"]
 
 
-def parameters(unit, mirror, packet):
-    """Model parameters from the block figures: unit and mirror hold one dict a range."""
+def bitline_current(unit, cells, index):
+    """Bitline current of a number of active cells in range index, from the unit deck's figures."""
+    return unit[index]["i_standing_a"] + cells * unit[index]["i_unit_a"]
+
+
+def step_nepers(unit, index):
+    """Logarithmic change of the bitline current of each largest step into range index."""
+    other = 1 - index
+    full, zero = bitline_current(unit, 16, index), bitline_current(unit, 0, index)
+    return {"rise_change": math.log(full / bitline_current(unit, 0, other)),
+            "fall_same":   math.log(zero / full),
+            "fall_change": math.log(zero / bitline_current(unit, 16, other)),
+            "rise_same":   math.log(full / zero)}
+
+
+def memory_fit(unit, steps, index):
+    """Charge per neper of bitline current for rises and for falls into range index, fitted by
+    least squares through zero over the two largest steps of each kind, and the time constant,
+    the charge-weighted mean of the steps' centroids."""
+    nepers = step_nepers(unit, index)
+    fit = {}
+    for kind in ("rise", "fall"):
+        names = [name for name in nepers if name.startswith(kind)]
+        fit[kind] = (sum(steps[name]["charge"] * nepers[name] for name in names)
+                     / sum(nepers[name] ** 2 for name in names))
+    weight = sum(abs(step["charge"]) for step in steps.values())
+    tau = sum(abs(step["charge"]) * step["centroid"] for step in steps.values()) / weight if weight else 0.0
+    return fit["rise"], fit["fall"], max(tau, TAU_MIN)
+
+
+def memory_charge(values, nepers, index):
+    """The model's memory charge of each largest step into range index, as the model computes it."""
+    suffix = f"_range{index}"
+    return {name: step * values[("memory_rise" if step > 0 else "memory_fall") + suffix]
+            for name, step in nepers.items()}
+
+
+def parameters(unit, mirror, packet, memory):
+    """Model parameters from the block figures: unit, mirror and memory hold one dict a range,
+    memory the charge, current and centroid of each largest step into that range."""
     found = {}
     for index in (0, 1):
         suffix = f"_range{index}"
@@ -35,6 +76,10 @@ def parameters(unit, mirror, packet):
         found["out_gds" + suffix]    = mirror[index]["out_gds_per_v"]
         found["r_in" + suffix]       = mirror[index]["r_in_ohm"]
         found["vf_release" + suffix] = mirror[index]["vf_release_v"]
+        rise, fall, tau = memory_fit(unit, memory[index], index)
+        found["memory_rise" + suffix] = rise
+        found["memory_fall" + suffix] = fall
+        found["memory_tau" + suffix]  = tau
     found["vf_unit"]           = VF_UNIT
     found["v_int_ref"]         = V_INT_REF
     found["c_int"]             = packet["c_int_f"]
@@ -73,8 +118,9 @@ def compile_model(folder):
     return compile_bench(folder, "beryl_column_run", SOURCES)
 
 
-def convert(image, parameter_path, conversions, folder, name="model"):
-    """Back-to-back conversions of (range64, act, weight); returns the counts."""
+def convert(image, parameter_path, conversions, folder, name="model", memory=None):
+    """Back-to-back conversions of (range64, act, weight); returns the counts. A list given as
+    memory receives the memory charge that each conversion was released with."""
     folder = Path(folder)
     sequence = folder / f"{name}.sequence"
     sequence.write_text("".join(f"{range64} {act:04x} {weight:04x}\n"
@@ -83,11 +129,18 @@ def convert(image, parameter_path, conversions, folder, name="model"):
                            f"+sequence={sequence}"], capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     counts = []
+    charges = []
     for line in done.stdout.splitlines():
         match = RESULT.match(line.strip())
         if match:
             counts.append(int(match.group(4)))
-    if done.returncode != 0 or len(counts) != len(conversions) or "FATAL" in done.stdout + done.stderr:
+        match = MEMORY.match(line.strip())
+        if match:
+            charges.append(float(match.group(2)))
+    if memory is not None:
+        memory.extend(charges)
+    if (done.returncode != 0 or len(counts) != len(conversions) or len(charges) != len(conversions)
+            or "FATAL" in done.stdout + done.stderr):
         raise InputError(f"the model run {name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
     return counts
 

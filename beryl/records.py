@@ -32,7 +32,7 @@ def trimmed(codes, dots, zero, full):
 def main():
     folder  = Path(environment("SIGNOFF_DIR"))
     corner  = environment("SIGNOFF_CORNER")
-    values  = measure_parameters(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+    values, _ = measure_parameters(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
     parameter_path = folder / "model.params"
     model.write_parameters(parameter_path, values, f"column model at {corner}, from the block runs")
     image = model.compile_model(folder)

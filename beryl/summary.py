@@ -8,11 +8,11 @@ import re
 from beryl import InputError, read_text, run
 
 UNIT_UA = {0: 16, 1: 64}
-FIGURE  = re.compile(r"^\s*(count|code_lsb)\s*=\s*(\S+)\s*$")
+FIGURE  = re.compile(r"^\s*(cells|count|code_lsb)\s*=\s*(\S+)\s*$")
 
 
 def read_figures(name):
-    """COUNT and the code in LSB from the echo lines of a convert run log, each printed once."""
+    """Active cells, COUNT and the code in LSB from the lines of a convert run log, each printed once."""
     path, text = read_text(name)
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -27,13 +27,16 @@ def read_figures(name):
         except ValueError:
             raise InputError(f"{path}:{number}: {key} is not a number: {value!r}") from None
 
-    for key in ("count", "code_lsb"):
+    for key in ("cells", "count", "code_lsb"):
         if key not in found:
             raise InputError(f"{path}: no line '{key} = ...'")
     count = found["count"]
     if count != round(count) or not 0 <= count <= 255:
         raise InputError(f"{path}: count = {count:g} is not an 8-bit whole number")
-    return int(count), found["code_lsb"]
+    cells = found["cells"]
+    if cells != round(cells) or not 0 <= cells <= 16:
+        raise InputError(f"{path}: cells = {cells:g} is not a whole number from 0 to 16")
+    return int(cells), int(count), found["code_lsb"]
 
 
 def line(count, code, corner, range64, cells):
@@ -47,10 +50,9 @@ def main():
     parser.add_argument("log", help="run.log of the convert bench")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--range64", type=int, choices=sorted(UNIT_UA), required=True)
-    parser.add_argument("--cells", type=int, required=True)
     arguments = parser.parse_args()
-    count, code = read_figures(arguments.log)
-    print(line(count, code, arguments.corner, arguments.range64, arguments.cells))
+    cells, count, code = read_figures(arguments.log)
+    print(line(count, code, arguments.corner, arguments.range64, cells))
 
 
 if __name__ == "__main__":

@@ -30,6 +30,9 @@ module beryl_column (
     real out_gds    [2];    // mirrored current, relative change per volt of V_INT
     real r_in       [2];    // bitline move per bitline current with QRST open
     real vf_release [2];    // V_F that the servo leaves at the release of QRST
+    real memory_rise[2];    // charge after the release per neper of bitline current, rising
+    real memory_fall[2];    // and falling, for steps into the range
+    real memory_tau [2];    // time constant of that charge
 
     real vf_unit;           // V_F at which i_unit is read
     real v_int_ref;         // V_INT at which the ratio is read
@@ -52,6 +55,10 @@ module beryl_column (
     real i_int;             // mirrored current at v_int_ref
     real i_sampled;         // bitline current when G was sampled
     real t_last;            // time of the last update, s
+    real i_previous;        // bitline current at the previous release
+    real q_memory;          // memory charge of the last release
+    real i_memory;          // its current at the release
+    real t_release;
 
     int  cells;
     int  r;
@@ -104,6 +111,11 @@ module beryl_column (
             out_gds[k]    = lookup(path, {"out_gds", suffix});
             r_in[k]       = lookup(path, {"r_in", suffix});
             vf_release[k] = lookup(path, {"vf_release", suffix});
+            memory_rise[k] = lookup(path, {"memory_rise", suffix});
+            memory_fall[k] = lookup(path, {"memory_fall", suffix});
+            memory_tau[k]  = lookup(path, {"memory_tau", suffix});
+            if (memory_tau[k] <= 0.0)
+                $fatal(1, "beryl_column: memory_tau%s must be positive", suffix);
         end
         vf_unit           = lookup(path, "vf_unit");
         v_int_ref         = lookup(path, "v_int_ref");
@@ -120,7 +132,11 @@ module beryl_column (
         t_last    = 0.0;
         i_sampled = 0.0;
         dec       = 1'b0;
+        q_memory  = 0.0;
+        i_memory  = 0.0;
+        t_release = 0.0;
         update_bitline();
+        i_previous = i_bl;
     end
 
     // -----------------------------------------------------------------------
@@ -171,17 +187,23 @@ module beryl_column (
     // -----------------------------------------------------------------------
 
     // C dV/dt = a + b V, with the mirrored current falling as V_INT rises
+    // The memory of the previous conversion decays after the release as
+    // i_memory exp(-t / memory_tau), and its charge is added after the step.
     task automatic advance();
         real t_now;
+        real t_then;
         real dt;
         real a;
         real b;
 
-        t_now = $realtime * 1.0e-9;
-        dt    = t_now - t_last;
+        t_now  = $realtime * 1.0e-9;
+        t_then = t_last;
+        dt     = t_now - t_last;
         t_last = t_now;
         if (holding || dt <= 0.0)
             return;
+        v_int = v_int + i_memory * memory_tau[r] / c_int
+              * ($exp(-(t_then - t_release) / memory_tau[r]) - $exp(-(t_now - t_release) / memory_tau[r]));
 
         a = i_int * (1.0 - out_gds[r] * v_int_ref);
         b = i_int * out_gds[r];
@@ -199,12 +221,21 @@ module beryl_column (
     // Events
     // -----------------------------------------------------------------------
 
-    // G is sampled with the bitline current of the moment QRST falls.
+    // G is sampled with the bitline current of the moment QRST falls, and
+    // the conversion is released with the memory of the step since the last
+    // release.
     always @(qrst or range64 or act or weight) begin
+        real step;
+
         advance();
         if (!qrst && !g_floating) begin
             i_sampled  = i_bl;
             g_floating = 1'b1;
+            step       = $ln(i_bl / i_previous);
+            q_memory   = step * ((step > 0.0) ? memory_rise[r] : memory_fall[r]);
+            i_memory   = q_memory / memory_tau[r];
+            t_release  = $realtime * 1.0e-9;
+            i_previous = i_bl;
         end
         if (qrst)
             g_floating = 1'b0;

@@ -122,6 +122,7 @@ module beryl_column_run;
                 $fatal(1, "beryl_column_run: no DONE within %0d clocks", CLOCK_LIMIT);
             $display("conversion %0d range %0d cells %0d count %0d overflow %0d",
                      number, range_q, column.active_cells(act_q, weight), count, overflow);
+            $display("memory %0d charge %g", number, column.q_memory);
             number++;
         end
         $fclose(fd);

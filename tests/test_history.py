@@ -189,3 +189,12 @@ def test_one_release_fails():
     static = dict.fromkeys(history.STATIC_NAMES, 1.0) | {"range_this": 0.0, "tintegrate": WINDOW}
     with pytest.raises(InputError, match="1 releases"):
         history.measure(static, {"rise": one, "fall": one})
+
+
+def test_centroid_is_the_time_constant(tmp_path):
+    # The centroid of an exponential cut at the band sits a little under tau
+    tau = 0.4e-6
+    rise = wave((20e-6, 4e-6), (0.0, -2e-6), tau=tau)
+    found = figures(command(write_case(tmp_path, rise=rise)).stdout)
+    assert found["centroid_fall_same_us"] == [pytest.approx(tau * 1e6, rel=0.05)]
+    assert found["centroid_rise_change_us"] == [0.0]

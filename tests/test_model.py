@@ -2,6 +2,8 @@
 # test_model.py  tests of the column model and its block figures
 # ---------------------------------------------------------------------------
 
+import math
+
 import pytest
 
 # support puts the project root on the path, so it comes first
@@ -166,8 +168,82 @@ def test_parameters_map_the_blocks():
     packet = {"c_int_f": 8.1e-11, "q_pk0_c": 1.7e-12, "q_pk_slope_f": 1.9e-12, "v_th_v": 0.495,
               "v_trip_v": 0.497, "v_rst_v": 0.4725, "release_error_4u_v": 0.001,
               "release_error_v": 0.003}
-    values = model.parameters(unit, mirror, packet)
+    quiet = {name: {"charge": 0.0, "current": 1e-5, "centroid": 0.0}
+             for name in ("rise_change", "fall_same", "fall_change", "rise_same")}
+    values = model.parameters(unit, mirror, packet, {0: quiet, 1: quiet})
+    assert values["memory_rise_range0"] == 0.0
+    assert values["memory_tau_range1"] == pytest.approx(model.TAU_MIN)
     assert values["i_unit_range1"] == pytest.approx(4e-6)
     assert values["ratio_0_range1"] == pytest.approx(0.25)
     assert values["cmp_offset"] == pytest.approx(0.002)
     assert values["release_error_20u"] == pytest.approx(0.003)
+
+
+# ---------------------------------------------------------------------------
+# Memory of the previous conversion
+# ---------------------------------------------------------------------------
+
+UNIT = {index: {"i_unit_a": 1e-6 * (1 + 3 * index), "i_standing_a": 4e-6 * (1 + 3 * index)} for index in (0, 1)}
+
+
+def steps(charges, centroids=None):
+    centroids = centroids or {}
+    return {name: {"charge": charge, "current": 1e-5, "centroid": centroids.get(name, 0.3e-6)}
+            for name, charge in charges.items()}
+
+
+def test_largest_steps_in_nepers():
+    # 16 uA range: 0 cells at 64 uA (16 uA) to 16 cells (20 uA), 20 to 4 uA,
+    # 80 to 4 uA, and 4 to 20 uA
+    nepers = model.step_nepers(UNIT, 0)
+    assert nepers["rise_change"] == pytest.approx(math.log(1.25))
+    assert nepers["fall_same"] == pytest.approx(-math.log(5))
+    assert nepers["fall_change"] == pytest.approx(-math.log(20))
+    assert nepers["rise_same"] == pytest.approx(math.log(5))
+    assert model.step_nepers(UNIT, 1)["rise_change"] == pytest.approx(math.log(20))
+
+
+def test_memory_proportional_to_nepers_is_fitted_exactly():
+    nepers = model.step_nepers(UNIT, 0)
+    charges = {name: (2e-13 if step > 0 else -5e-13) * step for name, step in nepers.items()}
+    rise, fall, tau = model.memory_fit(UNIT, steps(charges), 0)
+    assert rise == pytest.approx(2e-13)
+    assert fall == pytest.approx(-5e-13)
+    assert tau == pytest.approx(0.3e-6)
+
+
+@pytest.mark.parametrize("big, small", [("fall_change", "fall_same"), ("fall_same", "fall_change")])
+def test_memory_fit_weighs_both_falls(big, small):
+    # One fall carries charge and the other none: the fit lands between them,
+    # and the time constant is that of the step with the charge
+    charges = dict.fromkeys(("rise_change", "fall_same", "fall_change", "rise_same"), 0.0)
+    charges[big] = -8e-12
+    rise, fall, tau = model.memory_fit(UNIT, steps(charges, {big: 0.5e-6, small: 2e-6}), 0)
+    nepers = model.step_nepers(UNIT, 0)
+    expected = -8e-12 * nepers[big] / (nepers["fall_same"] ** 2 + nepers["fall_change"] ** 2)
+    assert rise == 0.0
+    assert fall == pytest.approx(expected)
+    assert tau == pytest.approx(0.5e-6)
+
+
+def test_memory_charge_moves_the_count(image, tmp_path):
+    # A fall from 16 to 0 cells released with 1.6 LSB of extra charge (12.8 pC
+    # x 1.6) counts 8 more than the ideal 20
+    values = model.read_parameters(IDEAL)
+    values["memory_fall_range0"] = -1.6 * 12.8e-12 / math.log(5)
+    values["memory_tau_range0"] = 0.5e-6
+    path = tmp_path / "memory.params"
+    model.write_parameters(path, values, "memory after a fall")
+    charges = []
+    counts = model.convert(image, path, [(0, ALL_ROWS, ALL_ROWS), (0, 0, ALL_ROWS)], tmp_path, memory=charges)
+    assert counts == [100, 28]
+    assert charges[1] == pytest.approx(1.6 * 12.8e-12, rel=1e-4)
+
+
+def test_memory_tau_must_be_positive(image, tmp_path):
+    values = model.read_parameters(IDEAL)
+    values["memory_tau_range0"] = 0.0
+    path = tmp_path / "no_tau.params"
+    model.write_parameters(path, values, "no time constant")
+    with pytest.raises(InputError, match="failed"):
+        conversions(image, tmp_path, [(0, 0, ALL_ROWS)], path)

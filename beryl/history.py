@@ -143,19 +143,27 @@ def extremes(time, values, start, end):
     return float(sampled.min()), float(sampled.max())
 
 
-def fullscale_error(static, memories):
-    """Static full scale and the worst full scale with the memory of a step into each end, in percent."""
+def fullscale_error(static, found):
+    """Full scale against the IREF pin current, in percent: from the operating points, from the
+    currents settled after the release, and the worst of the settled currents with the memory of a
+    step into each end. The settled currents count, because the release ends whatever current the
+    operating point carries with QRST asserted."""
     iref = (static["iref16"] + static["iref0"]) / 2
+    window = static["tintegrate"]
     static_pct = 100 * ((static["i16"] - static["i0"]) / iref - 1)
+    settled = []
     worst = None
     for top in ("rise_change", "rise_same"):
         for bottom in ("fall_change", "fall_same"):
-            high = static["i16"] * (1 + memories[top])
-            low = static["i0"] * (1 + memories[bottom])
+            high = found[top]["current"]
+            low = found[bottom]["current"]
+            settled.append(100 * ((high - low) / iref - 1))
+            high += found[top]["charge"] / window
+            low += found[bottom]["charge"] / window
             error = 100 * ((high - low) / iref - 1)
             if worst is None or abs(error) > abs(worst):
                 worst = error
-    return static_pct, worst
+    return static_pct, max(settled, key=abs), worst
 
 
 def steps(static, waves):
@@ -210,9 +218,10 @@ def measure(static, waves):
     history = {step: value["charge"] / lsb_charge(static) for step, value in found.items()}
     for step in found:
         figures += [(f"memory_{step}_pct", 100 * memories[step]), (f"history_{step}_lsb", history[step])]
-    static_pct, error_pct = fullscale_error(static, memories)
+    static_pct, settled_pct, error_pct = fullscale_error(static, found)
     figures += [("iref_ua", 1e6 * (static["iref16"] + static["iref0"]) / 2),
                 ("fs_static_pct", static_pct),
+                ("fs_settled_pct", settled_pct),
                 ("fs_error_pct", error_pct),
                 ("history_error_lsb", max(abs(value) for value in history.values()))]
     return figures

@@ -81,12 +81,25 @@ def command(files):
 # ---------------------------------------------------------------------------
 
 def test_settled_steps_give_the_static_figure(tmp_path):
-    done = command(write_case(tmp_path, static=static_lines(i16=20.32e-6, i0=4.0e-6)))
+    rise = wave((20.32e-6, 4e-6), (0.0, 0.0))
+    fall = wave((4e-6, 20.32e-6), (0.0, 0.0))
+    done = command(write_case(tmp_path, rise=rise, fall=fall, static=static_lines(i16=20.32e-6, i0=4.0e-6)))
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["fs_static_pct"] == [pytest.approx(2.0, abs=1e-6)]
+    assert found["fs_settled_pct"] == [pytest.approx(2.0, abs=1e-6)]
     assert found["fs_error_pct"] == [pytest.approx(2.0, abs=1e-6)]
     assert found["history_error_lsb"] == [pytest.approx(0.0, abs=1e-6)]
+
+
+def test_full_scale_follows_the_current_after_the_release(tmp_path):
+    # The operating point reads 21 uA with QRST asserted, the conversion 20.32 uA
+    rise = wave((20.32e-6, 4e-6), (0.0, 0.0))
+    fall = wave((4e-6, 20.32e-6), (0.0, 0.0))
+    done = command(write_case(tmp_path, rise=rise, fall=fall, static=static_lines(i16=21e-6, i0=4.0e-6)))
+    found = figures(done.stdout)
+    assert found["fs_static_pct"] == [pytest.approx(6.25, abs=1e-6)]
+    assert found["fs_error_pct"] == [pytest.approx(2.0, abs=1e-6)]
 
 
 @pytest.mark.parametrize("sign", [1, -1])

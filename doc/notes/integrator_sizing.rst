@@ -187,3 +187,72 @@ fs_hot     -1.7 mV      -6.1 mV
 The power bench gives 247.2 uW at tt in the 64 uA range with 16 cells,
 against 237.8 uW for the first cut. The dump loop draws the same current
 as before, and the difference was not traced to a block here.
+
+6 Reset after an overload
+-------------------------
+
+A conversion that overloads can leave V_INT at 0.8 V, so the reset must
+take up to 92 pF x (0.80 - 0.4725) V = 30 pC off C_INT (high MIM corner)
+inside the 8 clocks of SETTLE and leave it within 10 mV of V_RST.
+
+At ss_cold the reset switch MRN has its source at V_RST and its gate at
+1.1 V, so it works a few tens of mV above its threshold. It then carries a
+saturation current of a few tens of uA and does not act as a switch until
+V_INT is within about 0.1 V of DUMP. The pfet MRP conducts only while
+V_INT is well above its threshold, about 0.6 V at ss_cold, and at 8 um it
+adds little. The overload deck (``signoff sim signoff/beryl.toml overload
+--corner CORNER --at range64=R -j 1``, commit 54f1458, schematic with the
+extracted core) gave the figures below before the change. The two ranges
+agree within 1 mV at every corner.
+
+===============  =============  ===============
+Corner           16 uA range    64 uA range
+===============  =============  ===============
+tt               +1.0 mV        +1.0 mV
+ss_cold          +93.2 mV       +92.4 mV
+ff_hot           +3.1 mV        +3.0 mV
+sf_cold          -0.9 mV        -0.5 mV
+fs_hot           -2.3 mV        -2.3 mV
+ss_cold_rc_low   +54.5 mV       +53.8 mV
+===============  =============  ===============
+
+At ss_cold V_INT fell from 0.804 to 0.566 V in SETTLE, a mean of 27 uA
+out of C_INT, with DUMP 7 mV above V_RST at the release. The dump loop
+itself holds DUMP within 0.9 mV of V_RST at 20 uA (stability bench at
+ss_cold on the same commit), so the switches set the error.
+
+The switches are widened, and no current is added:
+
+===========  ==========  ==========  =========================================
+Device       Before      After       Reason
+===========  ==========  ==========  =========================================
+MRN          160 um      320 um      halves R_on near V_RST and doubles the
+                                     saturation current below 0.6 V
+MRP          8 um        32 um       takes V_INT from 0.8 to 0.6 V, where the
+                                     pfet has 0.2 V of overdrive
+===========  ==========  ==========  =========================================
+
+The time at ss_cold with 92 pF is estimated in two parts. Down to about
+0.56 V both devices are saturated, so the time scales with their width.
+The present pair covers those 0.24 V in the whole of SETTLE, and with
+twice the nfet and four times the pfet, which carries most of the current
+above 0.6 V, it takes under 0.4 us. Below 0.56 V MRN works as a
+resistor. The failure note on the reset switch puts the 40 um switch at a
+time constant of about 0.8 us against 91 pF at this corner, so 320 um
+gives about 0.1 us, and the remaining 90 mV fall to 5 mV in about 0.3 us.
+The sum, 0.7 us with the 30 ns edge of RSTS, fits the 0.8 us of SETTLE,
+and the clock of LATCH that precedes SETTLE in the column is margin.
+SETTLE stays at 8 clocks.
+
+The discharge current, up to about 0.2 mA at the start, flows into DUMP,
+where MS sinks it. The dump loop crosses over at 1.3 MHz with 20 uA at
+ss_cold, so DUMP returns to V_RST well within the tail of the discharge.
+
+The wider switches cost a little at the release and on V_INT. With about
+0.33 V of overdrive at tt, the 320 um nfet injects its channel and overlap
+charge, about 0.17 pC, half of it onto C_INT, which moves V_INT by about
+-1.5 mV after the release. The wider pfet returns about a tenth of that.
+The deeper junctions add about 0.1 pF to V_INT, 0.1 % of C_INT. At the
+fast corners R_on is already a few tens of Ohm, so the dump loop's margin
+there does not move, and at ss_cold C_INT hangs more tightly on DUMP,
+which takes some of the 107 to 131 degrees that the dump loop has there.

@@ -50,10 +50,11 @@ while the top plate returns} 1030 586 0 0 0.2 0.2 {}
 T {bottom plate precharge} 1230 384 0 0 0.2 0.2 {}
 T {Reset of C_INT
 to the dump node} 1280 -280 0 0 0.4 0.4 {}
-T {helps from 0.6 V up} 1530 -130 0 0 0.2 0.2 {}
+T {takes an overload from
+0.8 V down to 0.6 V} 1530 -150 0 0 0.2 0.2 {}
 T {little overdrive at ss_cold with DUMP
-near 0.47 V, so wide for C_INT to
-follow DUMP within SETTLE} 1530 190 0 0 0.2 0.2 {}
+near 0.47 V, so wide enough to bring
+C_INT back from 0.8 V within SETTLE} 1530 190 0 0 0.2 0.2 {}
 T {Dump loop amplifier} 1880 -700 0 0 0.4 0.4 {}
 T {8 uA keeps the sink on and its gate
 swing small when the output collapses} 1950 -414 0 0 0.2 0.2 {}
@@ -279,8 +280,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 720 290 0 0 {name=CPK model=cap_mim_m3_1 spice
 C {sky130_fd_pr/nfet_01v8.sym} 1000 560 0 0 {name=MBV model=nfet_01v8 spiceprefix=X ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 W=6 L=0.15 nf=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 330 0 0 {name=MBR model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 W=8 L=0.35 nf=2}
 C {devices/lab_pin.sym} 1340 330 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -60 0 0 {name=MRP model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 W=8 L=0.35 nf=2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 60 0 0 {name=MRN model=nfet_01v8_lvt spiceprefix=X ad=23.2 as=24.65 pd=169.3 ps=179.9 nrd=0.001812 nrs=0.001812 W=160 L=0.15 nf=32}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -60 0 0 {name=MRP model=pfet_01v8_lvt spiceprefix=X ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 W=32 L=0.35 nf=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 60 0 0 {name=MRN model=nfet_01v8_lvt spiceprefix=X ad=46.4 as=47.85 pd=338.56 ps=349.14 nrd=0.000906 nrs=0.000906 W=320 L=0.15 nf=64}
 C {devices/lab_pin.sym} 1620 -60 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 60 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -440 0 0 {name=MU model=pfet_01v8_lvt spiceprefix=X ad=18.56 as=19.72 pd=137.3 ps=145.9 nrd=0.002266 nrs=0.002266 W=128 L=1 nf=32}

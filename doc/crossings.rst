@@ -194,7 +194,7 @@ The back end's own benches gave the figures below.
 =========
 
 Every block that meets its rows at the five corners also meets them at the
-crossings, with two exceptions.
+crossings, with two exceptions. The second has since been mended.
 
 The full-scale error in the 16 uA range and V_F at the release after the
 largest steps miss at the crossings as they do at the specification's
@@ -203,9 +203,20 @@ change combined with a 16 to 0 cell step inside SETTLE. Both stay open in
 signoff/pending with their attempts (design notes: Attempts on release_vf
 and step_release_vf, Attempts on the full-scale row).
 
-At ss_cold_rc_low the back end releases C_INT 46 mV above V_RST, against the
-plan's rule of 10 mV at the end of SETTLE. Slow nfets at 1.1 V with the low
-resistor corner leave the dump follower and the reset switch too little
-overdrive for the divider's lower tap. No bench of the five corners covers
-it, so the case stands in signoff/pending as an open item of its own until
-the reset path is mended.
+At ss_cold_rc_low the back end released C_INT 46 mV above V_RST, against the
+plan's rule of 10 mV at the end of SETTLE. Slow nfets at 1.1 V left the
+reset switch, whose source sits at V_RST, a few tens of mV of overdrive, so
+C_INT followed DUMP only at the switch's saturation current. The overload
+deck showed the same cause at ss_cold (failure note: Reset after an
+overload at ss_cold). The reset switches were widened on commit 9d4d7de
+(MRN from 160 to 320 um, MRP from 8 to 32 um), and backend_check then read
+-5.3 mV at this corner::
+
+   signoff sim doc/crossings.toml backend_check --corner ss_cold_rc_low -j 1 --out RUN
+
+The overload deck at the same corner read -3.3 mV on that commit
+(``signoff sim doc/crossings.toml overload --corner ss_cold_rc_low --at
+range64=0 -j 1 --out RUN``), and the dump loop deck gave 84.8 to 104.8
+degrees there, 69.2 degrees at ff_hot_rc_high and at least 71.2 degrees at
+the other two crossings. The row reset_after_overload holds the overload at
+the five corners, and the crossed case is closed.

@@ -246,8 +246,8 @@ below. Each was found by a run named in its row.
    * - R28
      - After an overload that leaves V_INT at 0.8 V, eight reset clocks at ss_cold leave C_INT 77 to 89 mV above V_RST, about 3 counts of error in the next conversion.
      - margin
-     - Not mended. Normal conversions end within a packet of V_TH, where the release error is under 10 mV (packet deck, 0.52 V start). Listed in signoff/pending.
-     - packet (release_error_v)
+     - The reset switches were widened (MRN 320 um, MRP 32 um), which brings C_INT within 10 mV at every corner and at ss_cold_rc_low (failure note: Reset after an overload at ss_cold).
+     - overload (reset_after_overload), packet (release_error_v)
    * - R29
      - At ngspice's default reltol of 1e-3 the comparator decided 1 with V_INT 5 mV below V_TH in the packet deck.
      - margin

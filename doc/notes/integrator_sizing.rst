@@ -256,3 +256,65 @@ The deeper junctions add about 0.1 pF to V_INT, 0.1 % of C_INT. At the
 fast corners R_on is already a few tens of Ohm, so the dump loop's margin
 there does not move, and at ss_cold C_INT hangs more tightly on DUMP,
 which takes some of the 107 to 131 degrees that the dump loop has there.
+
+The overload deck on commit 9d4d7de, which carries the wider switches,
+gave the figures below in the 16 uA range (same command). Each run takes
+12 to 13 CPU-s, so the row reset_after_overload adds about 63 CPU-s to a
+whole run.
+
+===============  ==============  ============  ============
+Corner           C_INT - V_RST   DUMP - V_RST  V_F
+===============  ==============  ============  ============
+tt               +1.9 mV         +1.9 mV       0.181 V
+ss_cold          +5.8 mV         +0.0 mV       0.184 V
+ff_hot           +4.0 mV         +4.0 mV       0.172 V
+sf_cold          +1.0 mV         +1.0 mV       0.175 V
+fs_hot           +0.4 mV         +0.2 mV       0.158 V
+ss_cold_rc_low   -3.3 mV         -4.0 mV       0.159 V
+===============  ==============  ============  ============
+
+Every run started from V_INT at 0.804 to 0.806 V with 19.2 to 20.7 uA
+from the mirror. At ff_hot and tt the remaining error is the dump loop's
+own settling after the discharge surge, which is now larger. backend_check
+at ss_cold_rc_low (``signoff sim doc/crossings.toml backend_check --corner
+ss_cold_rc_low -j 1``) read -5.3 mV, against +46.5 mV before.
+
+The stability bench on the same commit gave the dump loop's margins below,
+with the bench's pm_deg, the worst of all its loops, in the last column.
+
+=========  ========  ==========  ==========  ==========
+Corner     Range     4 uA        20 uA       pm_deg
+=========  ========  ==========  ==========  ==========
+tt         16 uA     76.3 deg    81.8 deg    68.0 deg
+tt         64 uA     76.3 deg    81.1 deg    69.9 deg
+ss_cold    16 uA     96.0 deg    115.4 deg   68.7 deg
+ss_cold    64 uA     96.7 deg    116.1 deg   74.2 deg
+ff_hot     16 uA     69.5 deg    78.5 deg    69.5 deg
+ff_hot     64 uA     69.7 deg    78.2 deg    65.8 deg
+sf_cold    16 uA     79.5 deg    99.0 deg    70.3 deg
+sf_cold    64 uA     79.9 deg    97.5 deg    72.8 deg
+fs_hot     16 uA     80.8 deg    92.6 deg    80.8 deg
+fs_hot     64 uA     81.1 deg    92.5 deg    71.1 deg
+=========  ========  ==========  ==========  ==========
+
+The dump loop deck gave 69.2 to 117.3 degrees over the five corners and
+the four crossings. The other rows that the change could move were run on
+the same commit and are met.
+
+=====================  ============================================  ==========================
+Row (bench)            Figure                                        Corners and range
+=====================  ============================================  ==========================
+range_change_vint      -1.5 to +4.2 mV, the largest at tt            five corners, both ranges
+(startup)
+packet_charge          2.202 pC (ff_hot) to 2.776 pC (ss_cold)       five corners, 16 uA range
+(packet)
+main, main_tt          COUNT 74, 10.8 LSB at tt, COUNT 67, 9.4 LSB   tt and ss_cold, 16 uA range
+(convert)              at ss_cold, release error +2.9 and -1.5 mV
+model_agreement        0.2 LSB at tt and ss_cold                     tt and ss_cold, 16 uA range
+(convert)
+power (power)          230.68 uW, against 230.69 uW on commit        tt, 64 uA range
+                       54f1458
+=====================  ============================================  ==========================
+
+No bias current was added. The wider gates add about 0.4 pF, charged from
+VDD once a conversion, which is under 0.05 uA on average.

@@ -86,9 +86,9 @@ design note that records its attempts, are listed below.
 | release_vf | 0.15 to 0.21 V | 0.144 V, fs_hot, 16 uA range |
 | step_release_vf | 0.15 to 0.21 V | 0.062 V, ss_cold, 16 uA range |
 
-Two cases outside the specification's corners are listed there too: the
-release of C_INT at a crossed corner (slow transistors with fast passives)
-and after an overload at ss_cold.
+The release of C_INT after an overload at ss_cold, and at a crossed corner
+(slow transistors with fast passives), was mended after that run by wider
+reset switches, and the row reset_after_overload now holds it.
 
 ## 3 Use
 
@@ -119,7 +119,9 @@ what each one shows.
 | `make datasheet`, `make images` | the datasheet's tables and plots from a whole sign-off run in `build/signoff` (the plots need matplotlib) |
 
 The last whole run of `.ci/run` on a clean clone with an empty HOME, on
-commit 69f8515, took 23.5 minutes on 8 cores. Later commits touch documents only.
+commit 69f8515, took 23.5 minutes on 8 cores. Later commits touch documents,
+except the wider reset switches and the overload deck, whose row adds about
+63 CPU-s over the five corners.
 
 ## 4 Documents
 

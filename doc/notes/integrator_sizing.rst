@@ -108,8 +108,9 @@ No current was added, so the loop takes nothing from the well servo's
 tracking tail and no device was added to the servo.
 
 C_INT joins DUMP through the reset switch MRN, whose source sits at
-V_RST. The higher V_RST leaves it little overdrive at ss_cold, so it is
-160 um wide (failure note: C_INT reset switch at ss_cold).
+V_RST. The higher V_RST leaves it little overdrive at ss_cold, so it went
+to 160 um (failure note: C_INT reset switch at ss_cold) and then to 320 um
+for the reset after an overload (section 6).
 
 The dump loop deck (dump_loop, schematic, C_INT lifted to its high corner)
 gave the phase margins below before the column's stability bench was run.

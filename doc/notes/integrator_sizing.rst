@@ -108,8 +108,9 @@ No current was added, so the loop takes nothing from the well servo's
 tracking tail and no device was added to the servo.
 
 C_INT joins DUMP through the reset switch MRN, whose source sits at
-V_RST. The higher V_RST leaves it little overdrive at ss_cold, so it is
-160 um wide (failure note: C_INT reset switch at ss_cold).
+V_RST. The higher V_RST leaves it little overdrive at ss_cold, so it went
+to 160 um (failure note: C_INT reset switch at ss_cold) and then to 320 um
+for the reset after an overload (section 6).
 
 The dump loop deck (dump_loop, schematic, C_INT lifted to its high corner)
 gave the phase margins below before the column's stability bench was run.
@@ -187,3 +188,134 @@ fs_hot     -1.7 mV      -6.1 mV
 The power bench gives 247.2 uW at tt in the 64 uA range with 16 cells,
 against 237.8 uW for the first cut. The dump loop draws the same current
 as before, and the difference was not traced to a block here.
+
+6 Reset after an overload
+-------------------------
+
+A conversion that overloads can leave V_INT at 0.8 V, so the reset must
+take up to 92 pF x (0.80 - 0.4725) V = 30 pC off C_INT (high MIM corner)
+inside the 8 clocks of SETTLE and leave it within 10 mV of V_RST.
+
+At ss_cold the reset switch MRN has its source at V_RST and its gate at
+1.1 V, so it works a few tens of mV above its threshold. It then carries a
+saturation current of a few tens of uA and does not act as a switch until
+V_INT is within about 0.1 V of DUMP. The pfet MRP conducts only while
+V_INT is well above its threshold, about 0.6 V at ss_cold, and at 8 um it
+adds little. The overload deck (``signoff sim signoff/beryl.toml overload
+--corner CORNER --at range64=R -j 1``, commit 54f1458, schematic with the
+extracted core) gave the figures below before the change. The two ranges
+agree within 1 mV at every corner.
+
+===============  =============  ===============
+Corner           16 uA range    64 uA range
+===============  =============  ===============
+tt               +1.0 mV        +1.0 mV
+ss_cold          +93.2 mV       +92.4 mV
+ff_hot           +3.1 mV        +3.0 mV
+sf_cold          -0.9 mV        -0.5 mV
+fs_hot           -2.3 mV        -2.3 mV
+ss_cold_rc_low   +54.5 mV       +53.8 mV
+===============  =============  ===============
+
+At ss_cold V_INT fell from 0.804 to 0.566 V in SETTLE, a mean of 27 uA
+out of C_INT, with DUMP 7 mV above V_RST at the release. The dump loop
+itself holds DUMP within 0.9 mV of V_RST at 20 uA (stability bench at
+ss_cold on the same commit), so the switches set the error.
+
+The switches are widened, and no current is added:
+
+===========  ==========  ==========  =========================================
+Device       Before      After       Reason
+===========  ==========  ==========  =========================================
+MRN          160 um      320 um      halves R_on near V_RST and doubles the
+                                     saturation current below 0.6 V
+MRP          8 um        32 um       takes V_INT from 0.8 to 0.6 V, where the
+                                     pfet has 0.2 V of overdrive
+===========  ==========  ==========  =========================================
+
+The time at ss_cold with 92 pF is estimated in two parts. Down to about
+0.56 V both devices are saturated, so the time scales with their width.
+The present pair covers those 0.24 V in the whole of SETTLE, and with
+twice the nfet and four times the pfet, which carries most of the current
+above 0.6 V, it takes under 0.4 us. Below 0.56 V MRN works as a
+resistor. The failure note on the reset switch puts the 40 um switch at a
+time constant of about 0.8 us against 91 pF at this corner, so 320 um
+gives about 0.1 us, and the remaining 90 mV fall to 5 mV in about 0.3 us.
+The sum, 0.7 us with the 30 ns edge of RSTS, fits the 0.8 us of SETTLE,
+and the clock of LATCH that precedes SETTLE in the column is margin.
+SETTLE stays at 8 clocks.
+
+The discharge current, up to about 0.2 mA at the start, flows into DUMP,
+where MS sinks it. The dump loop crosses over at 1.3 MHz with 20 uA at
+ss_cold, so DUMP returns to V_RST well within the tail of the discharge.
+
+The wider switches cost a little at the release and on V_INT. With about
+0.33 V of overdrive at tt, the 320 um nfet injects its channel and overlap
+charge, about 0.17 pC, half of it onto C_INT, which moves V_INT by about
+-1.5 mV after the release. The wider pfet returns about a tenth of that.
+The deeper junctions add about 0.1 pF to V_INT, 0.1 % of C_INT. At the
+fast corners R_on is already a few tens of Ohm, so the dump loop's margin
+there does not move, and at ss_cold C_INT hangs more tightly on DUMP,
+which takes some of the 107 to 131 degrees that the dump loop has there.
+
+The overload deck on commit 9d4d7de, which carries the wider switches,
+gave the figures below in the 16 uA range (same command). Each run takes
+12 to 13 CPU-s, so the row reset_after_overload adds about 63 CPU-s to a
+whole run.
+
+===============  ==============  ============  ============
+Corner           C_INT - V_RST   DUMP - V_RST  V_F
+===============  ==============  ============  ============
+tt               +1.9 mV         +1.9 mV       0.181 V
+ss_cold          +5.8 mV         +0.0 mV       0.184 V
+ff_hot           +4.0 mV         +4.0 mV       0.172 V
+sf_cold          +1.0 mV         +1.0 mV       0.175 V
+fs_hot           +0.4 mV         +0.2 mV       0.158 V
+ss_cold_rc_low   -3.3 mV         -4.0 mV       0.159 V
+===============  ==============  ============  ============
+
+Every run started from V_INT at 0.804 to 0.806 V with 19.2 to 20.7 uA
+from the mirror. At ff_hot and tt the remaining error is the dump loop's
+own settling after the discharge surge, which is now larger. backend_check
+at ss_cold_rc_low (``signoff sim doc/crossings.toml backend_check --corner
+ss_cold_rc_low -j 1``) read -5.3 mV, against +46.5 mV before.
+
+The stability bench on the same commit gave the dump loop's margins below,
+with the bench's pm_deg, the worst of all its loops, in the last column.
+
+=========  ========  ==========  ==========  ==========
+Corner     Range     4 uA        20 uA       pm_deg
+=========  ========  ==========  ==========  ==========
+tt         16 uA     76.3 deg    81.8 deg    68.0 deg
+tt         64 uA     76.3 deg    81.1 deg    69.9 deg
+ss_cold    16 uA     96.0 deg    115.4 deg   68.7 deg
+ss_cold    64 uA     96.7 deg    116.1 deg   74.2 deg
+ff_hot     16 uA     69.5 deg    78.5 deg    69.5 deg
+ff_hot     64 uA     69.7 deg    78.2 deg    65.8 deg
+sf_cold    16 uA     79.5 deg    99.0 deg    70.3 deg
+sf_cold    64 uA     79.9 deg    97.5 deg    72.8 deg
+fs_hot     16 uA     80.8 deg    92.6 deg    80.8 deg
+fs_hot     64 uA     81.1 deg    92.5 deg    71.1 deg
+=========  ========  ==========  ==========  ==========
+
+The dump loop deck gave 69.2 to 117.3 degrees over the five corners and
+the four crossings. The other rows that the change could move were run on
+the same commit and are met.
+
+=====================  ============================================  ==========================
+Row (bench)            Figure                                        Corners and range
+=====================  ============================================  ==========================
+range_change_vint      -1.5 to +4.2 mV, the largest at tt            five corners, both ranges
+(startup)
+packet_charge          2.202 pC (ff_hot) to 2.776 pC (ss_cold)       five corners, 16 uA range
+(packet)
+main, main_tt          COUNT 74, 10.8 LSB at tt, COUNT 67, 9.4 LSB   tt and ss_cold, 16 uA range
+(convert)              at ss_cold, release error +2.9 and -1.5 mV
+model_agreement        0.2 LSB at tt and ss_cold                     tt and ss_cold, 16 uA range
+(convert)
+power (power)          230.68 uW, against 230.69 uW on commit        tt, 64 uA range
+                       54f1458
+=====================  ============================================  ==========================
+
+No bias current was added. The wider gates add about 0.4 pF, charged from
+VDD once a conversion, which is under 0.05 uA on average.

@@ -4,9 +4,12 @@
 
 .subckt beryl_mirror RBL OUT VFREF NBIAS QRST RANGE VDD VSS
 
-* Core and servo
+* Core, servo and cascode bias
+* The servo's replica MCR makes the cascode level on CBREF, and the buffer
+* copies it onto the 16 pF of cascode gate, sensing at the core.
 xcore RBL G SRV QRSTB CB OUT OUTB VDD beryl_mirror_core
-xservo RBL VFREF NBIAS SRV G CB VDD VSS beryl_well_servo
+xservo RBL VFREF NBIAS SRV G CBREF VDD VSS beryl_well_servo
+xcbias CBREF CB CB NBIAS VDD VSS beryl_cascode_bias
 
 * QRST switch, n-side
 * The core's pfet switch cannot pass G below its threshold, and the slow
@@ -33,13 +36,15 @@ xmrn OUTB RANGEB OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=
 * for the 64 uA range, and the servo settles only the rest.
 xck G RANGEB sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1
 
+
 * Wire loads, estimated
 * The core is drawn, so RBL and G carry their extracted capacitance. These
 * are the wires from the core to the servo, the range switch and the
 * integrator, which are not drawn yet.
-csrv   SRV  VSS 20f
-ccb    CB   VSS 30f
-coutb  OUTB VSS 40f
-cout   OUT  VSS 50f
+csrv   SRV   VSS 20f
+ccbref CBREF VSS 20f
+ccb    CB    VSS 30f
+coutb  OUTB  VSS 40f
+cout   OUT   VSS 50f
 
 .ends beryl_mirror

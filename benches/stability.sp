@@ -1,4 +1,4 @@
-stability: loop gain of the well, V_RWL and dump loops
+stability: loop gain of the well, V_RWL, dump and cascode bias loops
 * ---------------------------------------------------------------------------
 * stability.sp  loop gain of every feedback loop of the column
 * ---------------------------------------------------------------------------
@@ -36,7 +36,7 @@ rwbl    ctl_hi  wbl 1k
 rwblb   ctl_lo  wblb 1k
 
 * ---------------------------------------------------------------------------
-* Column, as beryl_column with three loop breaks
+* Column, as beryl_column with four loop breaks
 * ---------------------------------------------------------------------------
 xbuf_clk   clk       0 0 vdd vdd clk_b       sky130_fd_sc_hd__buf_2
 xbuf_qrst  qrst      0 0 vdd vdd qrst_b      sky130_fd_sc_hd__buf_2
@@ -50,10 +50,12 @@ xarray rbl vrwl act act act act act act act act act act act act act act act act
 xreplica iref range_b vrwl vfref nbias vdd 0 beryl_replica
 
 * Mirror, as beryl_mirror
-* The servo's RBL input is its own node, so the well loop can be cut at the
-* gate of the servo input pair.
+* The servo's RBL input and the cascode bias's sense input are their own
+* nodes, so the well and cascode bias loops can be cut at the gates of their
+* input devices.
 xcore   rbl g srv qrstbar cb iout_m outb vdd beryl_mirror_core
-xservo  rbl_servo vfref nbias srv g cb vdd 0 beryl_well_servo
+xservo  rbl_servo vfref nbias srv g cbref vdd 0 beryl_well_servo
+xcbias  cbref cb_sense cb nbias vdd 0 beryl_cascode_bias
 xinvq   qrst_b  0 0 vdd vdd qrstbar sky130_fd_sc_hd__inv_1
 xmqn    srv     qrst_b g 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinvr   range_b 0 0 vdd vdd rangebar sky130_fd_sc_hd__inv_1
@@ -63,6 +65,7 @@ xck     g       rangebar sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1
 cwell   rbl     0 2p
 cgate   g       0 50f
 csrv    srv     0 20f
+ccbref  cbref   0 20f
 ccb     cb      0 30f
 coutb   outb    0 40f
 cout    iout_m  0 50f
@@ -99,12 +102,14 @@ chigh   v_int   0 {cint_extra}
 * ---------------------------------------------------------------------------
 * Loop breaks, idle except in their own AC runs
 * ---------------------------------------------------------------------------
-* Well and dump loops: a series source between the driven node and the
+* Well, dump and cascode bias loops: a series source between the driven node and the
 * amplifier gate, and a shunt current into the driven node (Middlebrook).
 vwell   rbl_servo rbl   dc 0 ac 0
 iwell   0         rbl   dc 0 ac 0
 vdump   sense     dump  dc 0 ac 0
 idump   0         dump  dc 0 ac 0
+vcbias  cb_sense  cb    dc 0 ac 0
+icbias  0         cb    dc 0 ac 0
 
 * V_RWL loop: a current pair across RS is a series voltage of i*RS, a
 * current into V_RWL the shunt injection.
@@ -119,6 +124,7 @@ xrs     0 rs_top 0 sky130_fd_pr__res_high_po W=0.35 L=1.3 mult=1
 set num_threads=1
 save v(vdd) v(rbl) v(rbl_servo) v(vrwl) v(xreplica.out)
 +    v(dump) v(sense) v(v_rst) i(vwell) i(vdump) i(vout) i(vrs)
++    v(cb) v(cb_sense) i(vcbias)
 +    v(xarray.xcell0.q) v(xarray.xcell1.q) v(xarray.xcell2.q) v(xarray.xcell3.q)
 +    v(xarray.xcell4.q) v(xarray.xcell5.q) v(xarray.xcell6.q) v(xarray.xcell7.q)
 +    v(xarray.xcell8.q) v(xarray.xcell9.q) v(xarray.xcell10.q) v(xarray.xcell11.q)
@@ -208,6 +214,26 @@ set dump4_fc = $&fc_dump4_hz
 set dump4_pm = $&pm
 wrdata loop_dump4.txt tdb tph
 
+* Cascode bias loop at 4 uA
+alter vcbias acmag = 1
+ac dec 40 1 1g
+let tv = -v(cb)/v(cb_sense)
+alter vcbias acmag = 0
+alter icbias acmag = 1
+ac dec 40 1 1g
+alter icbias acmag = 0
+let ti = -(1 + i(vcbias))/i(vcbias)
+let tdb = db(loopgain(ac7.tv, ti))
+let tph = 180/pi*cph(loopgain(ac7.tv, ti))
+let fc_cb0_hz = -1
+let phase_cb0_deg = 0
+meas ac fc_cb0_hz when tdb=0 fall=1
+meas ac phase_cb0_deg find tph when tdb=0 fall=1
+let pm = 180 + phase_cb0_deg - 360*floor((tph[0] + 180)/360)
+set cb0_fc = $&fc_cb0_hz
+set cb0_pm = $&pm
+wrdata loop_cb0.txt tdb tph
+
 * ---------------------------------------------------------------------------
 * Sixteen active cells
 * ---------------------------------------------------------------------------
@@ -239,7 +265,7 @@ alter iyrwl acmag = 1
 ac dec 40 1 1g
 alter iyrwl acmag = 0
 let ia = (v(vrwl) - v(xreplica.out))/$rs_ohm
-let tv = $rs_ohm/ac7.vb - 1
+let tv = $rs_ohm/ac9.vb - 1
 let ti = ia/(1 - ia)
 let tdb = db(loopgain(tv, ti))
 let tph = 180/pi*cph(loopgain(tv, ti))
@@ -260,8 +286,8 @@ alter idump acmag = 1
 ac dec 40 1 1g
 alter idump acmag = 0
 let ti = -(1 + i(vdump))/i(vdump)
-let tdb = db(loopgain(ac9.tv, ti))
-let tph = 180/pi*cph(loopgain(ac9.tv, ti))
+let tdb = db(loopgain(ac11.tv, ti))
+let tph = 180/pi*cph(loopgain(ac11.tv, ti))
 let fc_dump20_hz = -1
 let phase_dump20_deg = 0
 meas ac fc_dump20_hz when tdb=0 fall=1
@@ -269,6 +295,25 @@ meas ac phase_dump20_deg find tph when tdb=0 fall=1
 let pm = 180 + phase_dump20_deg - 360*floor((tph[0] + 180)/360)
 set dump20_fc = $&fc_dump20_hz
 set dump20_pm = $&pm
+
+* Cascode bias loop at 20 uA
+alter vcbias acmag = 1
+ac dec 40 1 1g
+let tv = -v(cb)/v(cb_sense)
+alter vcbias acmag = 0
+alter icbias acmag = 1
+ac dec 40 1 1g
+alter icbias acmag = 0
+let ti = -(1 + i(vcbias))/i(vcbias)
+let tdb = db(loopgain(ac13.tv, ti))
+let tph = 180/pi*cph(loopgain(ac13.tv, ti))
+let fc_cb16_hz = -1
+let phase_cb16_deg = 0
+meas ac fc_cb16_hz when tdb=0 fall=1
+meas ac phase_cb16_deg find tph when tdb=0 fall=1
+let pm = 180 + phase_cb16_deg - 360*floor((tph[0] + 180)/360)
+set cb16_fc = $&fc_cb16_hz
+set cb16_pm = $&pm
 
 * ---------------------------------------------------------------------------
 * Margins
@@ -333,6 +378,30 @@ else
   let pm = 0
 end
 echo "pm_dump20_deg = $&pm"
+if pm lt worst
+  let worst = pm
+end
+
+let fc = $cb0_fc
+let pm = $cb0_pm
+if fc > 0
+else
+  echo "error: no 0 dB crossing in the cascode bias loop at 0 cells"
+  let pm = 0
+end
+echo "pm_cb0_deg = $&pm"
+if pm lt worst
+  let worst = pm
+end
+
+let fc = $cb16_fc
+let pm = $cb16_pm
+if fc > 0
+else
+  echo "error: no 0 dB crossing in the cascode bias loop at 16 cells"
+  let pm = 0
+end
+echo "pm_cb16_deg = $&pm"
 if pm lt worst
   let worst = pm
 end

@@ -32,6 +32,10 @@ systematic offset with CB
 from 0.2 to 0.95 V} -200 200 0 0 0.2 0.2 {}
 T {sense at the core,
 so the loop can be cut} 140 -200 0 0 0.2 0.2 {}
+T {4 pF to VDD. The cascodes' sources follow
+CB, so their gates load it with a capacitance
+that grows with frequency, and this cap keeps
+the load's phase near 90 degrees} 260 80 0 0 0.2 0.2 {}
 N -700 -500 -540 -500 {lab=VDD}
 N -540 -500 340 -500 {lab=VDD}
 N -540 -500 -540 -430 {lab=VDD}
@@ -73,6 +77,9 @@ N -160 150 0 150 {lab=DN}
 N 40 -120 40 40 {lab=CB}
 N 40 40 40 120 {lab=CB}
 N 40 40 160 40 {lab=CB}
+N 160 40 220 40 {lab=CB}
+N 220 40 220 70 {lab=CB}
+N 220 130 220 160 {lab=VDD}
 N -540 -400 -500 -400 {lab=VDD}
 N 340 -400 300 -400 {lab=VDD}
 N -540 -250 -500 -250 {lab=S1}
@@ -86,15 +93,17 @@ N 40 150 80 150 {lab=VSS}
 C {devices/ipin.sym} -700 -250 0 0 {name=p0 lab=CBREF}
 C {devices/ipin.sym} 500 -250 0 1 {name=p1 lab=FB}
 C {devices/opin.sym} 160 40 0 0 {name=p2 lab=CB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 100 0 0 {name=CC model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 160 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/ipin.sym} -700 250 0 0 {name=p3 lab=NBIAS}
 C {devices/iopin.sym} -700 -500 0 1 {name=p4 lab=VDD}
 C {devices/iopin.sym} -700 400 0 1 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -560 -400 0 0 {name=MS1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=2 nf=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -560 -250 0 0 {name=MF1 model=pfet_01v8_lvt spiceprefix=X ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 W=20 L=2 nf=2}
-C {sky130_fd_pr/nfet_01v8.sym} -560 250 0 0 {name=MI1 model=nfet_01v8 spiceprefix=X ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 W=0.8 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} -560 250 0 0 {name=MI1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 W=1 L=2 nf=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -400 0 1 {name=MS2 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=2 nf=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -250 0 1 {name=MF2 model=pfet_01v8_lvt spiceprefix=X ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 W=20 L=2 nf=2}
-C {sky130_fd_pr/nfet_01v8.sym} 360 250 0 1 {name=MI2 model=nfet_01v8 spiceprefix=X ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0.3625 nrs=0.3625 W=0.8 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 360 250 0 1 {name=MI2 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 W=1 L=2 nf=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -260 -150 0 0 {name=M1 model=pfet_01v8_lvt spiceprefix=X ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 W=20 L=2 nf=2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -150 0 1 {name=M2 model=pfet_01v8_lvt spiceprefix=X ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 W=20 L=2 nf=2}
 C {sky130_fd_pr/nfet_01v8.sym} -220 150 0 1 {name=M3 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=4 nf=1}

@@ -8,15 +8,14 @@ T {beryl_cascode_bias  drives the output cascode gates} -700 -660 0 0 0.6 0.6 {}
 T {Class-AB unity-gain buffer} -700 -600 0 0 0.4 0.4 {}
 T {Each input device takes its source from a flipped voltage follower on the
 other input, so the whole input difference lands on both devices and the
-output current grows without limit, while the pair rests at 0.8 uA a side.
+output current grows without limit, while the pair rests at 1 uA a side.
 A range change or a step can move CB by 0.3 V on up to 16 pF of cascode gate.} -700 -560 0 0 0.25 0.25 {}
 T {shunt of the CBREF follower,
-L=2 for gate load on X1, which
-keeps the follower's own loop
-at about 70 degrees} -800 -470 0 0 0.2 0.2 {}
+L=2 puts gate load on X1 and
+slows the follower's own loop} -800 -470 0 0 0.2 0.2 {}
 T {CBREF follower,
 as M2} -800 -300 0 0 0.2 0.2 {}
-T {0.8 uA, 0.4 of the
+T {1 uA, half of the
 NBIAS diode (2/2)} -800 300 0 0 0.2 0.2 {}
 T {as MS1} 380 -470 0 0 0.2 0.2 {}
 T {FB follower,

@@ -16,11 +16,13 @@ self-cascode ratio is 2 and each unit can be drawn as one row of stacked
 gates. Four units form the input with drain and body on RBL. The centre
 output unit (A) serves both ranges, and three more (B) join it in the
 16 uA range. Each output branch reaches OUT through a plain cascode pfet in
-its own n-well, tied to its source. The cascode gate CB is made by a
+its own n-well, tied to its source. The cascode bias level is made by a
 replica of those cascodes (MCR in the well servo) with its source on RBL and
 an eighth of a unit's current, so the drains of the output units sit at the
-input units' drain at every current, supply and corner. A slice of an eighth
-of a unit (MCU) returns to RBL the current that MCR takes out of it.
+input units' drain at every current, supply and corner. That level (CBREF)
+reaches the cascode gates (CB) through a class-AB buffer (note on the output
+cascode bias buffer), so MCR no longer carries their charge. A slice of an
+eighth of a unit (MCU) returns to RBL the current that MCR takes out of it.
 
 The table below lists the devices of the core and of the servo parts that
 sit in the RBL well.

@@ -53,7 +53,8 @@ in LSB is COUNT / 5 - 4. The blocks and their sources are listed below.
 | beryl_rwl_driver | xschem | passes V_RWL to the read wordline when ACT is 1 |
 | beryl_replica | xschem | V_RWL servo on 16 or 4 replica ports, V_F reference, NBIAS |
 | beryl_mirror_core | xschem, drawn | four input and four output units in the RBL well, output cascodes, C_QFG, cutoff pfet, QRST switch |
-| beryl_well_servo | xschem | holds RBL at V_F below VDD through G while QRST is asserted, and biases the output cascodes (CB) |
+| beryl_well_servo | xschem | holds RBL at V_F below VDD through G while QRST is asserted, and makes the output cascodes' bias level (CBREF) |
+| beryl_cascode_bias | xschem | class-AB unity-gain buffer that copies CBREF onto the output cascodes' gates (CB) |
 | beryl_integrator | xschem | C_INT, dump loop, reset and steering switches, charge packet |
 | beryl_strongarm | xschem | comparator of V_INT against V_TH with its SR latch |
 | beryl_vref_divider | xschem | V_TH and V_RST taps on VREF |

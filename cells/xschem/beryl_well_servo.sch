@@ -51,8 +51,14 @@ T {pull-down
 mirror diode} -340 266 0 0 0.2 0.2 {}
 T {pull-up, one to one like M6,
 wide to reach G near VDD
-at fs_hot} 650 -334 0 0 0.2 0.2 {}
-T {pull-down} 650 266 0 0 0.2 0.2 {}
+at fs_hot} 650 -254 0 0 0.2 0.2 {}
+T {pull-down} 650 186 0 0 0.2 0.2 {}
+T {cut while QRST is
+released, so SRV
+floats with G} 650 -394 0 0 0.2 0.2 {}
+T {cut while QRST is
+released, so SRV
+floats with G} 650 326 0 0 0.2 0.2 {}
 N -1700 -500 640 -500 {lab=VDD}
 N -1700 400 640 400 {lab=VSS}
 N -1420 -500 -1420 -390 {lab=VDD}
@@ -119,13 +125,21 @@ N -200 240 -200 160 {lab=NM}
 N -200 160 -240 160 {lab=NM}
 N -240 240 -240 270 {lab=VSS}
 N -240 270 -240 400 {lab=VSS}
-N 420 -360 600 -360 {lab=DB}
-N 640 -360 640 -390 {lab=VDD}
-N 640 -390 640 -500 {lab=VDD}
-N 640 -330 640 210 {lab=SRV}
-N 640 240 640 270 {lab=VSS}
-N 640 270 640 400 {lab=VSS}
-N 560 240 600 240 {lab=NM}
+N 420 -360 560 -360 {lab=DB}
+N 560 -360 560 -280 {lab=DB}
+N 560 -280 600 -280 {lab=DB}
+N 640 -420 640 -450 {lab=VDD}
+N 640 -450 640 -500 {lab=VDD}
+N 640 -390 640 -310 {lab=P9}
+N 640 -280 680 -280 {lab=VDD}
+N 540 -420 600 -420 {lab=QRSTB}
+N 640 -250 640 130 {lab=SRV}
+N 640 300 640 330 {lab=VSS}
+N 640 330 640 400 {lab=VSS}
+N 640 190 640 270 {lab=N8}
+N 640 160 680 160 {lab=VSS}
+N 540 300 600 300 {lab=QRST}
+N 560 160 600 160 {lab=NM}
 N 640 40 800 40 {lab=SRV}
 C {devices/iopin.sym} -540 -100 0 0 {name=p0 lab=RBL}
 C {devices/ipin.sym} -120 -120 0 0 {name=p1 lab=VFREF}
@@ -161,6 +175,14 @@ C {devices/lab_pin.sym} 400 80 0 1 {name=l10 sig_type=std_logic lab=TRK}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -360 0 1 {name=M6 model=pfet_01v8_lvt spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 W=16 L=2 nf=1}
 C {sky130_fd_pr/nfet_01v8.sym} -220 240 0 1 {name=M7 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
 C {devices/lab_wire.sym} -240 160 0 0 {name=l11 sig_type=std_logic lab=NM}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -360 0 0 {name=M9 model=pfet_01v8_lvt spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 W=16 L=2 nf=1}
-C {sky130_fd_pr/nfet_01v8.sym} 620 240 0 0 {name=M8 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
-C {devices/lab_pin.sym} 560 240 0 0 {name=l12 sig_type=std_logic lab=NM}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -280 0 0 {name=M9 model=pfet_01v8_lvt spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 W=16 L=2 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -420 0 0 {name=S9 model=pfet_01v8 spiceprefix=X ad=2.32 as=4.64 pd=18.58 ps=37.16 nrd=0.01812 nrs=0.01812 W=16 L=0.15 nf=2}
+C {devices/lab_wire.sym} 640 -350 0 0 {name=l13 sig_type=std_logic lab=P9}
+C {devices/lab_pin.sym} 680 -280 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 620 160 0 0 {name=M8 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 W=2 L=2 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 620 300 0 0 {name=S8 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=0.15 nf=1}
+C {devices/lab_wire.sym} 640 230 0 0 {name=l15 sig_type=std_logic lab=N8}
+C {devices/lab_pin.sym} 680 160 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 560 160 0 0 {name=l12 sig_type=std_logic lab=NM}
+C {devices/ipin.sym} 540 300 0 0 {name=p8 lab=QRST}
+C {devices/ipin.sym} 540 -420 0 0 {name=p9 lab=QRSTB}

@@ -7,7 +7,7 @@ PDK      ?= sky130A
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-LEAVES   := beryl_well_servo beryl_well_clamp beryl_cascode_bias beryl_replica \
+LEAVES   := beryl_well_servo beryl_cascode_bias beryl_replica \
             beryl_integrator beryl_strongarm beryl_cell8t beryl_rwl_driver \
             beryl_vref_divider beryl_mirror_core
 SCHEMS   := $(LEAVES:%=cells/xschem/%.sch)

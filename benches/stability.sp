@@ -54,14 +54,15 @@ xreplica iref range_b vrwl vfref nbias vdd 0 beryl_replica
 * nodes, so the well and cascode bias loops can be cut at the gates of their
 * input devices.
 xcore   rbl g srv qrstbar cb iout_m outb vdd beryl_mirror_core
-xservo  rbl_servo vfref nbias srv g cbref vdd 0 beryl_well_servo
+xservo  rbl_servo vfref nbias srv g cbref vdd 0 qrst_b qrstbar beryl_well_servo
 xcbias  cbref cb_sense cb nbias vdd 0 beryl_cascode_bias
 xinvq   qrst_b  0 0 vdd vdd qrstbar sky130_fd_sc_hd__inv_1
-xmqn    srv     qrst_b g 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqn    srv     qrst_b  g 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmqp    srv     qrstbar g vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xinvr   range_b 0 0 vdd vdd rangebar sky130_fd_sc_hd__inv_1
-xmrp    outb range_b  iout_m vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrn    outb rangebar iout_m 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xck     g       rangebar sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1
+xmrp    outb range_b  iout_m vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmrn    outb rangebar iout_m 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xck     g       rangebar sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
 cwell   rbl     0 2p
 cgate   g       0 50f
 csrv    srv     0 20f

@@ -2,6 +2,7 @@ startup: supply ramp with reset held, then a range change
 * ---------------------------------------------------------------------------
 * startup.sp  bias and mirror settling after power-up and RANGE
 * ---------------------------------------------------------------------------
+.include sequence.inc
 .include iref_source.inc
 .include ../cells/spice/beryl_array.sp
 .include ../cells/spice/beryl_mirror.sp
@@ -99,6 +100,7 @@ cdec   dec  0 5f
 .control
 set num_threads=1
 save vdd range vrwl rbl xmirror.g viint#branch xbackend.v_int xbackend.v_rst xbackend.dump
++    xmirror.xcore.na xmirror.xcore.nb
 tran 5n 40u 0 10n
 
 let t_ramp  = 1u
@@ -158,7 +160,7 @@ end
 let settle_us = max(ramp_settle_us, range_settle_us)
 
 * Held integrator node at the end of SETTLE
-let t_check = t_edge + 0.8u
+let t_check = t_edge + tsettle
 meas tran vint_check find v(xbackend.v_int) at=$&t_check
 meas tran vrst_check find v(xbackend.v_rst) at=$&t_check
 let range_vint_error_v = vint_check - vrst_check
@@ -189,5 +191,14 @@ echo "range_vrwl_settle_us = $&range_vrwl_settle_us"
 echo "range_iint_settle_us = $&range_iint_settle_us"
 echo "range_vint_error_v = $&range_vint_error_v"
 echo "settle_us = $&settle_us"
+
+* Largest forward bias of the well's junctions, ramp and range change
+* The units' sources sit at VDD and the output drains at NA and NB, all
+* p+ in the RBL well.
+let fwd_vdd = v(vdd) - v(rbl)
+let fwd_na  = v(xmirror.xcore.na) - v(rbl)
+let fwd_nb  = v(xmirror.xcore.nb) - v(rbl)
+let vfwd_startup_v = max(vecmax(fwd_vdd), max(vecmax(fwd_na), vecmax(fwd_nb)))
+echo "vfwd_startup_v = $&vfwd_startup_v"
 .endc
 .end

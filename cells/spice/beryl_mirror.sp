@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* beryl_mirror.sp  QFG mirror with well servo and range switch
+* beryl_mirror.sp  QFG mirror with well servo, clamp and range switch
 * ---------------------------------------------------------------------------
 
 .subckt beryl_mirror RBL OUT VFREF NBIAS QRST RANGE VDD VSS
@@ -7,15 +7,17 @@
 * Core, servo and cascode bias
 * The servo's replica MCR makes the cascode level on CBREF, and the buffer
 * copies it onto the 16 pF of cascode gate, sensing at the core.
-xcore RBL G SRV QRSTB CB OUT OUTB VDD beryl_mirror_core
-xservo RBL VFREF NBIAS SRV G CBREF VDD VSS beryl_well_servo
+xcore  RBL G SRV QRSTB CB OUT OUTB VDD beryl_mirror_core
+xservo RBL VFREF NBIAS SRV G CBREF VDD VSS QRST QRSTB beryl_well_servo
 xcbias CBREF CB CB NBIAS VDD VSS beryl_cascode_bias
 
-* QRST switch, n-side
-* The core's pfet switch cannot pass G below its threshold, and the slow
-* pfet corners at 1.1 V need G near 0.45 V. Low threshold, because its
-* source sits at G with the body at VSS.
-xmqn SRV QRST G VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* QRST switch beside the core's own
+* At ss_cold G sits near 0.6 V, where the core's small pfet and a plain nfet
+* leave about 100 kOhm between the servo and G. Both halves are wide and low
+* threshold. At fs_hot the pfet still conducts with its gate at VDD, so the
+* servo leaves SRV floating once QRST is released, and SRV moves with G.
+xmqn SRV QRST G VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmqp SRV QRSTB G VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * Control inverters
 xinvq QRST VSS VSS VDD VDD QRSTB sky130_fd_sc_hd__inv_1
@@ -31,10 +33,12 @@ xmrp OUTB RANGE OUT VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32
 xmrn OUTB RANGEB OUT VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * Range kick
-* A range change moves the G that the servo must find by about 75 mV, more
-* than it can slew in SETTLE. RANGEB steps G by about that much at once, down
-* for the 64 uA range, and the servo settles only the rest.
-xck G RANGEB sky130_fd_pr__cap_mim_m3_1 W=36 L=36 MF=1
+* A range change with the activations unchanged moves the G that the servo
+* must find by about 75 mV, but the change that also takes 0 cells at
+* 64 uA to 16 cells at 16 uA hardly moves it, and a full kick then costs
+* charge in that conversion. RANGEB steps G by about 15 mV, which keeps the
+* memory of every largest step under 0.12 LSB at ss_cold and tt.
+xck G RANGEB sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
 
 
 * Wire loads, estimated

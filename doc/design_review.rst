@@ -253,3 +253,82 @@ below. Each was found by a run named in its row.
      - margin
      - The packet deck, which reads the comparator, runs at 1e-4. The transistor conversion keeps the default, because 1e-4 costs more CPU time than CI allows (design note: Column model, section 4).
      - packet, convert (model_agreement)
+
+6 Findings on the built column
+==============================
+
+The built column was reviewed by running its benches and probe copies of
+them at ss_cold and fs_hot with stand-ins for candidate fixes (R30 to R36),
+and the rules written for those findings were reviewed by hand (R37 to
+R41). The table below lists each finding, what was done and the bench that
+checks it. Where a row stays open, signoff/pending names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Checked by
+   * - R30
+     - The full-scale bench read the first microsecond after each step, and the I(16) - I(0) difference turned a transient into a gain error, while a 0-cell conversion after 16 cells in the 64 uA range lost 0.62 LSB at ss_cold.
+     - limit
+     - The fullscale deck reads the static full scale, then the memory of the four largest steps over the whole INTEGRATE window from the release until the current settles within 0.05 %, and fails where it never does. history_error (at most 0.2 LSB) holds the memory alone (design note: Full-scale, memory and input-impedance benches).
+     - fullscale (fs_error_pct, history_error_lsb)
+   * - R31
+     - The well's charge for a move of G can leave only through the bitline current, 0.65 to 1.28 us at 4 uA against 0.8 us of SETTLE.
+     - limit
+     - A dead-band well clamp with a G drive of half its gain was built and simulated, and took history_error to 0.02 to 0.10 LSB, but it conducts at rest at fs_hot and takes the well loop's gain there, so it was not kept (design note: The well's charge in SETTLE). The range kick was cut to 16 um a side, which leaves the memory of the largest steps near 0.12 LSB at ss_cold and tt. Open for step_release_vf.
+     - fullscale (step_release_vf, history_error), stability
+   * - R32
+     - The cascode bias CB, fed by an eighth of a unit's current, drifts after a step to few cells and leaves the output drains 99 to 140 mV above RBL.
+     - limit
+     - A class-AB buffer (beryl_cascode_bias) drives CB from the servo's replica level, within 21 mV from 0.2 us after the release in every step but the change into the 16 uA range at zero cells, which waits on the well (design note: Output cascode bias buffer).
+     - fullscale (drain figures), stability (pm_cb0_deg, pm_cb16_deg)
+   * - R33
+     - At fs_hot the servo cannot bring G within 12 mV of VDD, V_F rests near 0.12 V at zero cells, and SRV drives G after the release.
+     - limit
+     - The servo's output stage is cut by QRST switches, so SRV floats with G after the release. Reaching VDD needs more DC gain than the servo's single stage, and a two-stage servo that had it lost its margin (attempt record on the well's charge in SETTLE, section 2). Open for release_vf.
+     - convert (release_vf), zin, stability
+   * - R34
+     - The zin fit read a drift of RBL as impedance at fs_hot (1538 Ohm against 964 Ohm with a drift term).
+     - margin
+     - The fit carries a linear drift term and prints drift and residue.
+     - zin (zin_ohm, zin_drift_mv, zin_residue_mv)
+   * - R35
+     - The model released every conversion with no memory of the one before.
+     - model
+     - Convert runs the fullscale deck in both ranges, fits a charge per neper of bitline current to rises and to falls, and the model releases each conversion with it. Convert prints the model's memory error after the four largest steps.
+     - convert (model_memory_error_lsb, model_agreement)
+   * - R36
+     - The IP has no top cell with its own pins.
+     - function
+     - Not built in this change. Listed in signoff/pending.
+     - none yet
+   * - R37
+     - A well clamp removes the charge bound but not the right-half-plane zero of the G to RBL path.
+     - margin
+     - The clamp's G drive was sized at half its gain, 66 deg by hand and a time constant of 0.39 to 0.49 us at 4 uA (design note: The well's charge in SETTLE, section 3).
+     - the clamp was not kept
+   * - R38
+     - A V_F read at the release reads the clamp's setpoint.
+     - bench
+     - step_release_vf and release_vf take V_F's extremes from 1 us after the release over the conversion.
+     - fullscale (vf_step_release_v), convert (vf_release_v)
+   * - R39
+     - A static full scale beside a separate memory row would let conversions miss 2 % while both rows pass.
+     - limit
+     - fs_error_pct is the settled full scale plus the memory at each end, from the same deck and sample.
+     - fullscale (fs_error_pct)
+   * - R40
+     - The revised benches as first priced did not fit 30 minutes.
+     - CI time
+     - Static readings from operating points, the memory from two chained transients with Gear integration and a 20 ns step limit, one deck for fullscale, history_error and step_release_vf: about 28 CPU-minutes for the row's 100 runs.
+     - the README's last whole-run time
+   * - R41
+     - Power read 20 clocks of INTEGRATE, and start-up printed no forward bias.
+     - limit
+     - The power bench averages one whole conversion from the edge that takes START, SETTLE and the range change included. startup prints the well's largest forward bias (startup_forward_bias, at most 0.3 V), which peaks at the end of the supply ramp, in the design before this change too. Open.
+     - power, startup (vfwd_startup_v)

@@ -97,6 +97,22 @@ carries the difference until the release.
 With the kick at 36 um the rise with a range change read 0.229 V at
 ss_cold, at 22 um the fall with a range change read 0.130 V there. SETTLE
 of 10 clocks moved the lowest V_F at ss_cold from 0.141 to 0.146 V, and a
-tail twice as large changed nothing, so neither was kept. This version is
-the design of the note on the well clamp, and its figures with the cascode
-bias buffer and ten samples are in that note's record below.
+tail twice as large changed nothing, so neither was kept. With the cascode bias
+buffer and ten mismatch samples at tt the fullscale row read -0.96 to
+1.54 % and history_error 0.004 to 0.039 LSB in both ranges, and
+step_release_vf 0.126 to 0.213 V.
+
+The stability bench then found no 0 dB crossing in the well loop at fs_hot
+in the 16 uA range (failure note: Well clamp conducting at rest), a row that
+is met without the clamp, so this version was not kept either.
+
+5 Kept: the servo's own changes without the clamp
+-------------------------------------------------
+
+The servo's output cut while QRST is released, the wide QRST switch and the
+range kick of 16 um a side, with the cascode bias buffer: history_error
+0.116 LSB and fs_error_pct 0.18 % at ss_cold, 0.117 LSB and 0.69 % at tt,
+one nominal sample (the kick's table is in the design note, section 4), and
+the stability bench at fs_hot, 16 uA range, 77.8 deg. V_F after the fall
+with a range change stays at 0.097 to 0.105 V, so step_release_vf stays
+open.

@@ -89,6 +89,13 @@ branch at 1.1 V, NA stays within 3.5 mV of RBL from V_INT = 0.3 V to 0.7 V at
 tt, ss_cold and fs_hot. With the unit's r_o I of about 1.8 V, 3.5 mV is a
 ratio error under 0.2 %.
 
+In the whole front end the reference does worse. With an ideal source
+copying CBREF onto CB, NA sat about 13 mV below RBL at ff_hot and fs_hot
+with zero cells, and NB 12 mV above RBL at ss_cold with 16 cells and
+30.6 mV above it after the change into the 16 uA range (scratch runs of the
+fullscale deck, attempt record on the output drains). The reference is not
+revisited yet, and signoff/pending lists it.
+
 2.5 Ratio matching
 ------------------
 

@@ -45,6 +45,14 @@ gives
 
    V_end = (C_INT V_INT - Q_0) / (C_INT + C_q)
 
+At each release the model also adds the memory of the step since the
+previous release. The charge grows with the step of the bitline current in
+nepers, L = ln(I_BL / I_BL,prev), with one factor for rises and one for
+falls into each range, and flows into C_INT as a current that decays with
+the time constant tau_m:
+
+   Q_m = q_rise L (L > 0) or q_fall L (L < 0),   I_m(t) = (Q_m / tau_m) exp(-t / tau_m)
+
 The sequencer counts the decisions exactly as on the transistors, and the
 code in LSB is COUNT / 5 - 4.
 
@@ -69,7 +77,13 @@ Q_0, C_q            C, F         packet: single packets at several levels
 V_TH, V_RST         V            packet: the divider's taps
 offset              V            packet: the comparator's trip point less V_TH
 e at 4 and 20 uA    V            packet: C_INT at the release after a reset
+q_rise, q_fall      C            fullscale: memory of the four largest steps
+tau_m               s            fullscale: charge-weighted centroid of the memory
 ==================  ===========  ============================================
+
+q_rise and q_fall are least-squares fits through zero of the charge against
+L over the two rises and the two falls into each range (beryl/model.py), so
+each fit meets two steps with one factor. tau_m is at least 10 ns.
 
 3 Use
 -----
@@ -79,17 +93,21 @@ in its run folder, runs the model on the transistor deck's sequence (16
 cells in the other range, then 11 cells), and prints the model's code and
 its distance from the transistor code (code_error_lsb). It then runs the
 model's code sweep, 0 to 16 cells back to back, and prints its endpoint
-INL (model_code_inl_lsb). The long records (``make model-records``, datasheet
+INL (model_code_inl_lsb). Last it runs the model through the four largest
+steps into its range and prints, for each, the model's memory charge less
+the transistors' from the same fullscale run, in LSB
+(model_memory_STEP_lsb), and the largest (model_memory_error_lsb). The long records (``make model-records``, datasheet
 section 6) run on the same parameters.
 
 4 Limits
 --------
 
-The model holds no memory from one conversion to the next beyond V_INT at
-the release, which it takes from the packet deck's reset from 0.52 V, the
-top of where a normal conversion leaves C_INT. After an overload the
-transistors start higher (design review R28), and the model does not
-follow them there.
+The model's memory of the previous conversion is the charge of the step of
+bitline current alone. It takes V_INT at the release from the packet deck's
+reset from 0.52 V, the top of where a normal conversion leaves C_INT. The
+fit through zero cannot follow a memory that is not proportional to the
+step in nepers, and its error at the four largest steps is what convert
+prints.
 
 The transistor conversion runs at ngspice's default reltol of 1e-3, where
 the packet deck saw the comparator decide 1 with V_INT 5 mV below V_TH, so

@@ -1,9 +1,9 @@
 .. ---------------------------------------------------------------------------
-.. well_charge.rst  well clamp beside the well servo
+.. well_charge.rst  the well's charge in SETTLE
 .. ---------------------------------------------------------------------------
 
 ===========================
-Well clamp beside the servo
+The well's charge in SETTLE
 ===========================
 
 1 Design
@@ -11,25 +11,36 @@ Well clamp beside the servo
 
 While QRST is asserted the well servo moves G until the bitline RBL, which
 is the input units' n-well, sits V_F below VDD. G carries about 42 pF, 34 pF
-of it to the well, so every move of G drags the well with it. Without a
-clamp that charge can leave the well only as bitline current less the input
+of it to the well, so every move of G drags the well with it. Without help
+that charge can leave the well only as bitline current less the input
 units' current, which at 4 uA takes longer than SETTLE (design review of
 the built column, R31).
 
-beryl_well_clamp supplies that charge instead. It compares RBL with the
-V_F reference VFREF in a differential pair whose two diode loads each sit
-beside an offset source of 0.69 of the tail current, so neither diode
-conducts while RBL lies within a dead band of about 27 mV either side of
-VFREF. Beyond the band the diode on the side that conducts drives two
-outputs: a clamp output ten times its current into RBL, pushing when RBL is
-low and pulling when it is high, and a G drive five times its current into
-SRV, which moves G the way that returns the clamp's current to zero. The
-existing servo keeps its own input pair and holds V_F exactly inside the
-band, where the clamp is idle. Both leave SRV floating once QRST is
-released, so SRV moves with G and the QRST switches see no voltage.
+This note gives the hand analysis of a well clamp that supplies that
+charge, the clamp that was built and simulated from it, and why it was not
+kept. The column keeps the existing servo with three changes that the
+clamp's study found useful on their own:
 
-The devices are listed below. The tail and the offset reference are
-mirrored from the replica's NBIAS diode (W = 2 um, L = 2 um, 2 uA).
+- both devices of the servo's output stage are cut by standard-threshold
+  switches while QRST is released, so SRV floats and moves with G and the
+  QRST switches carry no current during the conversion (design review R33);
+- a low-threshold pfet of W = 40 um, L = 0.35 um beside the core's QRST
+  switch, and the nfet widened to W = 40 um, L = 0.15 um, because at
+  ss_cold G sits near 0.6 V, where the core's switch measured about
+  100 kOhm (failure note: QRST switch resistance at mid-rail);
+- the range kick on G cut from 36 um to 16 um a side, about 15 mV, which
+  kept the memory of every largest step under 0.12 LSB at ss_cold and tt in
+  the 16 uA range (section 4).
+
+The clamp that was studied compares RBL with the V_F reference VFREF in a
+differential pair whose two diode loads each sit beside an offset source of
+0.69 of the tail current, so neither diode conducts while RBL lies within a
+dead band of about 27 mV either side of VFREF. Beyond the band the diode on
+the side that conducts drives a clamp output ten times its current into RBL
+and a G drive five times its current into SRV. The existing servo holds V_F
+inside the band, where the clamp is idle. Its devices are listed below. The
+tail and the offset reference were mirrored from the replica's NBIAS diode
+(W = 2 um, L = 2 um, 2 uA).
 
 =========== ============== ======= ========= ===== =========================================
 Device      Kind           W (um)  L (um)    nf    Role
@@ -53,14 +64,6 @@ SCP, SGU    pfet_01v8      40, 8   0.15      4, 1  cut push and G up once QRST i
 SGD         nfet_01v8      4       0.15      1     cut G down once QRST is released
 =========== ============== ======= ========= ===== =========================================
 
-Beside the core's QRST switch, beryl_mirror adds a low-threshold pfet of
-W = 40 um, L = 0.35 um and widens the nfet to W = 40 um, L = 0.15 um, because
-at ss_cold G sits near 0.6 V where the core's switch measured about
-100 kOhm (failure note: QRST switch resistance at mid-rail). The servo's
-output stage gets standard-threshold switches in series with its two
-devices, cut while QRST is released. The range kick on G shrinks from
-36 um to 28 um a side (section 4).
-
 2 Charge of the largest steps
 =============================
 
@@ -79,7 +82,7 @@ Step                     G move   Charge At the step
 0 at 16 to 16 at 64 uA   -150 mV  5.1 pC 76 uA more
 ======================== ======== ====== =====================
 
-The first instant is taken by the bulk drive of the input units, as before:
+The first instant is taken by the bulk drive of the input units:
 RBL moves until their current follows the bitline, and the clamp then
 carries the charge while G moves. Its outputs reach 10 x 1.9 uA, about
 19 uA, in either direction, with the whole tail on one side. With that
@@ -115,28 +118,45 @@ clamp's loop is measured while it conducts, with a 30 mV offset at the
 servo's input, and there the servo shares the work, so the clamp's own loop
 gain stays under 0 dB (5.3 dB under at tt).
 
-4 Settling in SETTLE
-====================
+4 Settling in SETTLE and the range kick
+=======================================
 
-A move of 76 mV settles to within 15 mV of G in SETTLE of 8 clocks with
-tau of 0.49 us, and the servo then owns the rest. The range kick of 28 um
-a side steps G by about 45 mV at a range change, which splits the error
-between the change that moves G by 150 mV (16 cells at 64 uA to 0 at
-16 uA) and the one that hardly moves it (0 cells at 64 uA to 16 at 16 uA).
-The kick of 36 um left the second 75 mV wrong, and no kick left the first
-150 mV to move (attempt record on the well clamp).
+With the clamp, a move of 76 mV settles to within 15 mV of G in SETTLE of
+8 clocks with tau of 0.49 us, and the servo then owns the rest. A range
+kick of 28 um a side, about 45 mV, split the error between the range change
+that moves G by 150 mV (16 cells at 64 uA to 0 at 16 uA) and the one that
+hardly moves it (0 cells at 64 uA to 16 at 16 uA).
+
+Without the clamp the servo alone moves G, and the kick decides how much
+charge the two range changes leave. The table gives history_error and the
+lowest V_F after the four largest steps, 16 uA range, one nominal sample,
+with the servo's output cut and the wide QRST switch (scratch copy of the
+column with each kick).
+
+====== ================= ================= ================= =================
+Kick   ss_cold history   ss_cold V_F       tt history        tt V_F
+====== ================= ================= ================= =================
+36 um  0.352 LSB         0.142 V           0.248 LSB         0.138 V
+28 um  0.218 LSB         0.127 V           0.138 LSB         0.118 V
+22 um  0.145 LSB         0.114 V           0.119 LSB         0.105 V
+16 um  0.116 LSB         0.105 V           0.117 LSB         0.097 V
+4 um   0.111 LSB         0.095 V           0.116 LSB         0.087 V
+====== ================= ================= ================= =================
+
+16 um was kept: the memory is as low as without a kick, and V_F keeps
+10 mV more than without one.
 
 5 Noise on G
 ============
 
-At the release the clamp is inside its dead band, so its outputs are off and
-add no noise to G. The servo's noise and the kT/C of G's 42 pF (10 uV)
-are as before, and both move input and output units together.
+At the release the clamp would have been inside its dead band, its outputs
+off, adding no noise to G. The servo's output switches open with QRST and
+add only their charge, common to input and output units.
 
 6 IDLE, START and start-up
 ==========================
 
-QRST is asserted in IDLE, so the clamp is on there. It draws its tail and
+QRST is asserted in IDLE, so the clamp would be on there. It draws its tail and
 its offset reference, about 10.5 uA, with its outputs off,
 and it holds nothing the servo does not already hold. At START it acts at
 once. After the release its tail, offsets and outputs are cut and draw
@@ -151,5 +171,19 @@ holds just below VDD, so by itself it never takes RBL below VDD - 0.3 V.
 =======
 
 In a conversion QRST is asserted for SETTLE and LATCH, 9 of 138 clocks, so
-the clamp adds about 0.7 uA on average, under 1 uW at 1.2 V. The servo's two
-output switches draw nothing.
+the clamp would add about 0.7 uA on average, under 1 uW at 1.2 V. The
+servo's two output switches draw nothing.
+
+8 Why the clamp was not kept
+============================
+
+With the clamp beside the servo, history_error fell to 0.02 to 0.10 LSB over
+the corners in the 16 uA range (attempt record on the well's charge in
+SETTLE, section 4). At fs_hot with zero cells in the 16 uA range, however,
+the servo cannot bring G within 12 mV of VDD (design review R33): its
+pull-up works in triode there, and V_F rests about 37 mV below its target,
+outside the clamp's band. The clamp then conducts at rest, holds RBL, and
+takes the servo's loop gain, so the stability bench finds no 0 dB crossing
+in the well loop at fs_hot (failure note: Well clamp conducting at rest).
+The stability row is met without the clamp, so the clamp waits on a servo
+that reaches VDD, and the rows of the well's charge stay open.

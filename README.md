@@ -53,7 +53,7 @@ in LSB is COUNT / 5 - 4. The blocks and their sources are listed below.
 | beryl_rwl_driver | xschem | passes V_RWL to the read wordline when ACT is 1 |
 | beryl_replica | xschem | V_RWL servo on 16 or 4 replica ports, V_F reference, NBIAS |
 | beryl_mirror_core | xschem, drawn | four input and four output units in the RBL well, output cascodes, C_QFG, cutoff pfet, QRST switch |
-| beryl_well_servo | xschem | holds RBL at V_F below VDD through G while QRST is asserted, and makes the output cascodes' bias level (CBREF) |
+| beryl_well_servo | xschem | holds RBL at V_F below VDD through G while QRST is asserted, leaves SRV floating once QRST is released, and makes the output cascodes' bias level (CBREF) |
 | beryl_cascode_bias | xschem | class-AB unity-gain buffer that copies CBREF onto the output cascodes' gates (CB) |
 | beryl_integrator | xschem | C_INT, dump loop, reset and steering switches, charge packet |
 | beryl_strongarm | xschem | comparator of V_INT against V_TH with its SR latch |
@@ -70,26 +70,28 @@ source (transistors with the extracted core, the model, the logic's RTL or
 its routed layout). Its tables are generated from the reports of the last
 clean-clone CI run by `make datasheet`, and its plots by `make images`.
 
-The last clean-clone CI run (commit 69f8515) ended SIGNOFF PASS for the
+The last clean-clone CI run (commit CIRUN) ended SIGNOFF PASS for the
 drawn mirror core (`signoff/beryl_mirror_core.toml`) and SIGNOFF OPEN for the
-column (`signoff/beryl.toml`): every row but the four below is met, and the four planted
-faults are caught. The model meets its agreement row at every corner and in
-both ranges (0.2 LSB at most against 0.3), the logic bench and the reset
-test report no failure and no unknown output, and the routed sequencer has
-21.4 ns of setup slack, 0.10 ns of hold slack and no routing violation. The
-rows that stay open, each in `signoff/pending` with its best figure and the
-design note that records its attempts, are listed below.
+column (`signoff/beryl.toml`): every row but the five below is met, and the
+four planted faults are caught. The model meets its agreement row at every
+corner and in both ranges, the logic bench and the reset test report no
+failure and no unknown output, and the routed sequencer meets its slack and
+routing rows. The rows that stay open, each in `signoff/pending` with its
+best figure and the design notes that record its attempts, are listed below.
 
 | Row | Limit | Worst figure |
 |---|---|---|
-| fullscale, 16 uA range | within 2 % | 20.1 %, ss_cold (the 64 uA range is within 1.9 %) |
-| input_impedance | 1 kOhm | 1538 Ohm, fs_hot (817 Ohm at tt) |
-| release_vf | 0.15 to 0.21 V | 0.144 V, fs_hot, 16 uA range |
-| step_release_vf | 0.15 to 0.21 V | 0.062 V, ss_cold, 16 uA range |
+| fullscale | within 2 % | -4.02 %, fs_hot, 16 uA range; three runs at sf_cold never settle |
+| history_error | 0.2 LSB | 0.121 LSB where the runs settle; no value for the three runs at sf_cold |
+| release_vf | 0.15 to 0.21 V | 0.125 V, fs_hot, 16 uA range |
+| step_release_vf | 0.15 to 0.21 V | 0.052 V, fs_hot, 16 uA range |
+| startup_forward_bias | 0.3 V | 0.499 V, sf_cold, 16 uA range |
 
-The release of C_INT after an overload at ss_cold, and at a crossed corner
-(slow transistors with fast passives), was mended after that run by wider
-reset switches, and the row reset_after_overload now holds it.
+The first four trace to the well servo: it cannot bring G within 12 mV of
+VDD at fs_hot, and alone it cannot move G by 150 mV inside SETTLE after the
+fall with a range change. A well clamp that supplied the well's charge
+held the memory under 0.1 LSB but conducted at rest at fs_hot, so it was
+not kept (design note: The well's charge in SETTLE).
 
 ## 3 Use
 
@@ -99,7 +101,7 @@ its extraction, and the logic.
 
 | Command | What it does |
 |---|---|
-| `.ci/main` | main job: the convert bench at tt in the 16 uA range, whose second conversion holds 11 cells; its last line reads, for example, `main: COUNT 74 (nominal 75), code 10.80 LSB (nominal 11), corner tt, range 16 uA, 11 active cells`. It runs the model's block decks, the transistor conversion and the model, in about 8 minutes on one core. |
+| `.ci/main` | main job: the convert bench at tt in the 16 uA range, whose second conversion holds the deck's measured cells (11, set in `benches/convert.sp`). It prints a line as each stage starts (block decks, transistor conversion, model), and its last line reads, for example, `main: COUNT 74 (nominal 75), code 10.80 LSB (nominal 11), corner tt, range 16 uA, 11 active cells`. Its results land in `build/main/spec/convert/tt_range64_0.0`: `command.log` holds every figure, and each deck has a folder of its own. It takes about 9 minutes on one core. |
 | `.ci/run` | the tests: netlists, layout, extraction, logic, the sequencer's unit testbench, pytest, then `make check`, which prints `signoff/pending` and runs `signoff run` on `signoff/beryl_mirror_core.toml` and `signoff/beryl.toml` |
 
 The project needs `signoff`, the sign-off command installed on the machine,
@@ -120,9 +122,7 @@ what each one shows.
 | `make datasheet`, `make images` | the datasheet's tables and plots from a whole sign-off run in `build/signoff` (the plots need matplotlib) |
 
 The last whole run of `.ci/run` on a clean clone with an empty HOME, on
-commit 69f8515, took 23.5 minutes on 8 cores. Later commits touch documents,
-except the wider reset switches and the overload deck, whose row adds about
-63 CPU-s over the five corners.
+commit CIRUN, took CITIME minutes on 8 cores.
 
 ## 4 Documents
 
@@ -133,12 +133,15 @@ missed rows are in `doc/`.
   operating conditions, the conversion, every figure with its source, the
   model records and the main curves.
 - `doc/design_review.rst` holds the review table of the plan, of the first
-  transistor cut and of the model, logic and flow (R1 to R29), with the bench
-  that checks each case.
+  transistor cut, of the model, logic and flow, and of the built column
+  (R1 to R41), with the bench that checks each case.
 - `doc/notes/` holds the design notes: the first-cut figures on the repaired
-  benches, the mirror's hand sizing, the core's layout, the integrator's
-  sizing, the error budget of the main row, the replica, the IREF pin, the
-  model's parameters and equations, the logic and the flow.
+  benches, the full-scale, memory and input-impedance benches with the
+  figures of the design before the well's charge was studied, the mirror's
+  hand sizing, the well's charge in SETTLE, the output cascode bias buffer,
+  the core's layout, the integrator's sizing, the error budget of the main
+  row, the replica, the IREF pin, the model's parameters and equations, the
+  logic and the flow.
 - `doc/attempts/` holds the recorded attempts on each row that is still
   missed, which `signoff/pending` names.
 - `doc/failures/` holds a short note on each design failure met so far, with

@@ -2,9 +2,15 @@
 * backend_check.sp  conversion of a bench current by the back end
 * ---------------------------------------------------------------------------
 
+.include sequence.inc
 .include ../cells/spice/beryl_backend.sp
 
 .param iin   = 15u
+.param tedge = 20n
+.param tend_int = {tedge + tsettle + tintegrate}
+.csparam tedge = {tedge}
+.csparam tintegrate_end = {tend_int}
+.csparam tstop = {tedge + tsettle + tintegrate + 80n}
 .param vint0 = 0.8
 .csparam vhalf = {vdd/2}
 .csparam iin_c = {iin}
@@ -28,11 +34,12 @@ rout     vdd     iout_s  10meg
 vmeter   iout_s  iout    0
 
 * clock and sequence, through kit buffers
-* Rising clock edges fall at 20 ns + k x 100 ns. RST_INT is asserted on the
-* first edge and released on the ninth, and INTEGRATE runs for 128 clocks.
-vclk     clk_s   0  pulse(0 {vdd} 20n 1n 1n 49n 100n)
-vrst     rst_s   0  pwl(0 0 21n 0 22n {vdd} 821n {vdd} 822n 0 13621n 0 13622n {vdd})
-vint     int_s   0  pwl(0 0 821n 0 822n {vdd} 13621n {vdd} 13622n 0)
+* Rising clock edges fall at tedge + k x tclk. RST_INT is asserted on the
+* first edge and released after SETTLE, and INTEGRATE runs for its clocks.
+vclk     clk_s   0  pulse(0 {vdd} {tedge} 1n 1n {tclk/2-1n} {tclk})
+vrst     rst_s   0  pwl(0 0 {tedge+1n} 0 {tedge+2n} {vdd} {tedge+tsettle+1n} {vdd} {tedge+tsettle+2n} 0
++                        {tend_int+1n} 0 {tend_int+2n} {vdd})
+vint     int_s   0  pwl(0 0 {tedge+tsettle+1n} 0 {tedge+tsettle+2n} {vdd} {tend_int+1n} {vdd} {tend_int+2n} 0)
 xbclk    clk_s   0 0 vdd vdd clk      sky130_fd_sc_hd__buf_2
 xbrst    rst_s   0 0 vdd vdd rst_int  sky130_fd_sc_hd__buf_2
 xbint    int_s   0 0 vdd vdd integ    sky130_fd_sc_hd__buf_2
@@ -46,18 +53,18 @@ xbe      iout vref clk integ rst_int dec nbias vdda 0 beryl_backend
 
 .control
 save v(dec) v(clk) v(rst_int) v(integ) v(xbe.v_int) v(xbe.v_rst) v(xbe.dump) v(xbe.top) v(xbe.bottom) v(vdda) i(vdda) i(vref) i(vmeter)
-tran 0.1n 13.7u
+tran 0.1n $&tstop
 
 * decisions, sampled just ahead of each rising clock edge
 let count = 0
 let count127 = 0
-let k = 9
-while k <= 136
-  let tsample = 20n + k*100n - 2n
+let k = nsettle + 1
+while k <= nsettle + nintegrate
+  let tsample = tedge + k*tclk - 2n
   meas tran decision find v(dec) at=$&tsample
   if decision > vhalf
     let count = count + 1
-    if k <= 135
+    if k <= nsettle + nintegrate - 1
       let count127 = count127 + 1
     end
   end
@@ -71,7 +78,7 @@ meas tran vint_release find v(xbe.v_int) at=trelease
 meas tran vrst_release find v(xbe.v_rst) at=trelease
 let vint_release_error_v = vint_release - vrst_release
 print vint_release_error_v
-meas tran vint_peak_v max v(xbe.v_int) from=trelease to=13.62u
+meas tran vint_peak_v max v(xbe.v_int) from=trelease to=$&tintegrate_end
 let plate_fwd_v = -1*vecmin(v(xbe.top))
 let below = -1*vecmin(v(xbe.bottom))
 if below > plate_fwd_v
@@ -88,7 +95,7 @@ end
 print plate_fwd_v
 
 * packet charge from the charge balance of C_INT over 127 decisions
-let tend = 20n + 135*100n + 20n
+let tend = tedge + (nsettle + nintegrate - 1)*tclk + 20n
 meas tran vint_end find v(xbe.v_int) at=$&tend
 meas tran charge_in integ i(vmeter) from=trelease to=$&tend
 let packet_pc = 1e12*(charge_in - cint*(vint_end - vint_release))/count127
@@ -96,8 +103,8 @@ let cint_pf = 1e12*cint
 print cint_pf packet_pc
 
 * supply
-meas tran ivdd_avg avg i(vdda) from=trelease to=13.62u
-meas tran ivref_avg avg i(vref) from=trelease to=13.62u
+meas tran ivdd_avg avg i(vdda) from=trelease to=$&tintegrate_end
+meas tran ivref_avg avg i(vref) from=trelease to=$&tintegrate_end
 let supply_ua = -1e6*ivdd_avg
 let vref_ua = -1e6*ivref_avg
 print supply_ua vref_ua

@@ -31,7 +31,7 @@ rrange range_source range 1k
 * ---------------------------------------------------------------------------
 * Three conversions, each from a different previous state
 * ---------------------------------------------------------------------------
-* 16 cells after idle (START seen at tfirst, DONE at tdone1), 0 cells
+* 16 cells after idle (START seen at tfirst, DONE ended at tdone1), 0 cells
 * after 16, then 8 cells after 0. Each later START is held through the LATCH
 * clock of the conversion before, so it starts on that DONE edge. The
 * activations change with START, as RANGE and ACT are sampled there. Until

@@ -26,9 +26,9 @@ rwwl   wwl_source wwl 1k
 
 * First conversion: 16 cells in the other range, taken at START (tfirst)
 * from the reset state of the logic, 0 cells in the 16 uA range.
-* At its DONE (tdone1) RANGE and the activations change, and START is held
-* through the LATCH clock, so the second conversion takes them on the edge
-* that ends DONE.
+* Just after its DONE ends (tdone1) RANGE and the activations change, and
+* START is held for a clock, so the second conversion takes them on the next
+* edge.
 .param first = {1 - range64}
 vrange range_source 0 pwl(0 {first*vdd} {tdone1+30n} {first*vdd} {tdone1+31n} {range64*vdd})
 rrange range_source range 1k

@@ -1,9 +1,10 @@
 * ---------------------------------------------------------------------------
 * packet.sp  integrator capacitance, packet charge and comparator trip
 * ---------------------------------------------------------------------------
+.include sequence.inc
 .include ../cells/spice/beryl_backend.sp
 
-* Rising clock edges are at 20 ns + k x 100 ns.
+* Rising clock edges are at 20 ns + k x tclk.
 *
 *   clocks    phase      input                measured
 *   0 to 8    reset      4 uA, then 20 uA     release error, V_INT from 0.52 V
@@ -17,6 +18,8 @@
 * while C_INT is measured. The sink lasts 1 us, so that V_INT passes below
 * 0.40 V wherever the reset leaves it.
 .param irelease = 4u
+.param tedge    = 20n
+.csparam tedge = {tedge}
 .csparam first_packet = 41
 .csparam last_packet  = 54
 .csparam last_trip    = 94
@@ -40,8 +43,8 @@ rout     vdd     iout_s  {3.7e6 + 8.2e6*range64}
 vmeter   iout_s  iout    0
 
 * Clock and sequence, through kit buffers
-vclk     clk_s   0  pulse(0 {vdd} 20n 1n 1n 49n 100n)
-vrst     rst_s   0  pwl(0 0 21n 0 22n {vdd} 821n {vdd} 822n 0)
+vclk     clk_s   0  pulse(0 {vdd} {tedge} 1n 1n {tclk/2-1n} {tclk})
+vrst     rst_s   0  pwl(0 0 {tedge+1n} 0 {tedge+2n} {vdd} {tedge+tsettle+1n} {vdd} {tedge+tsettle+2n} 0)
 vint     int_s   0  pwl(0 0 4121n 0 4122n {vdd})
 xbclk    clk_s   0 0 vdd vdd clk      sky130_fd_sc_hd__buf_2
 xbrst    rst_s   0 0 vdd vdd rst_int  sky130_fd_sc_hd__buf_2
@@ -148,8 +151,8 @@ let sum_vq = 0
 let previous_decision = 0
 let k = first_packet
 while k <= last_packet
-  let before_edge = 20n + k*100n - 2n
-  let after_edge  = before_edge + 100n
+  let before_edge = tedge + k*tclk - 2n
+  let after_edge  = before_edge + tclk
   let v_before = missing
   let v_after  = missing
   let decision = missing
@@ -202,7 +205,7 @@ let previous_decision = 1
 let previous_level = missing
 let k = first_packet
 while k <= last_trip
-  let edge = 20n + k*100n
+  let edge = tedge + k*tclk
   let after_edge = edge + 98n
   let level = missing
   let decision = missing

@@ -3,21 +3,23 @@ beryl_seq through d_cosim with kit output buffers
 * seq_check.sp  sequencer timing and count through d_cosim
 * ---------------------------------------------------------------------------
 
+.include sequence.inc
+
 vsupply vdd 0 {vdd}
 
 * ---------------------------------------------------------------------------
 * Bench sources
 * ---------------------------------------------------------------------------
-* Clock edges at 50 ns + k x 100 ns. START is seen by the edge at 250 ns, and
+* Clock edges at tfirst + k x tclk. START is seen by the edge at tfirst, and
 * DEC rises in the 29th INTEGRATE clock, so decisions 29 to 128 are 1 and the
 * count must be 100. RANGE and the even activations are high at START and
 * every input swaps at 2 us, inside INTEGRATE, so the held values must still
 * read RANGE 1 and activations 0x5555 at DONE.
 
-vclk   clk_source   0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+vclk   clk_source   0 PULSE(0 {vdd} {tfirst-2*tclk} 1n 1n {tclk/2-1n} {tclk})
 vrst   rst_source   0 PWL(0 0 120n 0 121n {vdd})
-vstart start_source 0 PWL(0 0 180n 0 181n {vdd} 280n {vdd} 281n 0)
-vdec   dec_source   0 PWL(0 0 3900n 0 3901n {vdd})
+vstart start_source 0 PWL(0 0 {tfirst-70n} 0 {tfirst-69n} {vdd} {tfirst+30n} {vdd} {tfirst+31n} 0)
+vdec   dec_source   0 PWL(0 0 {tfirst+(nsettle+28.5)*tclk} 0 {tfirst+(nsettle+28.5)*tclk+1n} {vdd})
 veven  even_source  0 PWL(0 {vdd} 2000n {vdd} 2001n 0)
 vodd   odd_source   0 PWL(0 0 2000n 0 2001n {vdd})
 
@@ -166,7 +168,8 @@ cact_q15   act_q15   0 10f
 save clk start done count0 count1 count2 count3 count4 count5 count6 count7 vdd
 + overflow range_q act_q0 act_q1 act_q2 act_q3 act_q4 act_q5 act_q6 act_q7
 + act_q8 act_q9 act_q10 act_q11 act_q12 act_q13 act_q14 act_q15
-tran 1n 14.5u
+let tend = tdone1 + 550n
+tran 1n $&tend
 meas tran supply find v(vdd) at=100n
 let half = supply / 2
 meas tran start_rise when v(start)=$&half rise=1
@@ -181,7 +184,7 @@ meas tran level4 find v(count4) at=$&sample
 meas tran level5 find v(count5) at=$&sample
 meas tran level6 find v(count6) at=$&sample
 meas tran level7 find v(count7) at=$&sample
-let cycles = ceil((done_fall - start_rise) / 100n)
+let cycles = ceil((done_fall - start_rise) / tclk)
 let count = (level0 gt half) + 2 * (level1 gt half) + 4 * (level2 gt half) + 8 * (level3 gt half)
 + + 16 * (level4 gt half) + 32 * (level5 gt half) + 64 * (level6 gt half) + 128 * (level7 gt half)
 print cycles

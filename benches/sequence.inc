@@ -11,11 +11,13 @@
 .param tintegrate = {nintegrate*tclk}
 
 .csparam tclk       = {tclk}
+.csparam nsettle    = {nsettle}
+.csparam nintegrate = {nintegrate}
 .csparam tsettle    = {tsettle}
 .csparam tintegrate = {tintegrate}
 
-* Conversions started by START, from the edge that takes START to the rise
-* of DONE, and from that edge on for a conversion chained on DONE
+* Conversions started by START: from the edge that takes START to the edge
+* that ends DONE, and the same again for each conversion chained on DONE
 .param tdone      = {(nsettle + nintegrate + 1)*tclk}
 .param tfirst     = 250n
 .param tdone1     = {tfirst + tdone}

@@ -5,6 +5,7 @@
 import argparse
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -90,6 +91,9 @@ def report_rows(run, configuration, ranges=(0, 1)):
         figure = report["figures"].get("spec." + row["name"])
         if figure is None or not entries:
             worst, status = "not measured", "open"
+            missing = re.match(r"(\d+ of \d+ runs) gave no value", item["text"]) if item else None
+            if missing:
+                worst = f"no value in {missing.group(1)}, see signoff/pending"
         else:
             worst = f"{figure:.4g}"
             places = [entry["where"] for entry in entries if float(entry["value"]) == figure]

@@ -70,7 +70,7 @@ source (transistors with the extracted core, the model, the logic's RTL or
 its routed layout). Its tables are generated from the reports of the last
 clean-clone CI run by `make datasheet`, and its plots by `make images`.
 
-The last clean-clone CI run (commit CIRUN) ended SIGNOFF PASS for the
+The last clean-clone CI run (commit 858c216) ended SIGNOFF PASS for the
 drawn mirror core (`signoff/beryl_mirror_core.toml`) and SIGNOFF OPEN for the
 column (`signoff/beryl.toml`): every row but the five below is met, and the
 four planted faults are caught. The model meets its agreement row at every
@@ -82,8 +82,8 @@ best figure and the design notes that record its attempts, are listed below.
 | Row | Limit | Worst figure |
 |---|---|---|
 | fullscale | within 2 % | -4.02 %, fs_hot, 16 uA range; three runs at sf_cold never settle |
-| history_error | 0.2 LSB | 0.121 LSB where the runs settle; no value for the three runs at sf_cold |
-| release_vf | 0.15 to 0.21 V | 0.125 V, fs_hot, 16 uA range |
+| history_error | 0.2 LSB | 0.122 LSB where the runs settle; no value for the three runs at sf_cold |
+| release_vf | 0.15 to 0.21 V | 0.125 V, fs_hot, and 0.138 V, ff_hot, 16 uA range |
 | step_release_vf | 0.15 to 0.21 V | 0.052 V, fs_hot, 16 uA range |
 | startup_forward_bias | 0.3 V | 0.499 V, sf_cold, 16 uA range |
 
@@ -122,7 +122,7 @@ what each one shows.
 | `make datasheet`, `make images` | the datasheet's tables and plots from a whole sign-off run in `build/signoff` (the plots need matplotlib) |
 
 The last whole run of `.ci/run` on a clean clone with an empty HOME, on
-commit CIRUN, took CITIME minutes on 8 cores.
+commit 858c216, took 25.2 minutes on 8 cores.
 
 ## 4 Documents
 

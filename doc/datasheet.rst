@@ -135,7 +135,8 @@ attempts in signoff/pending. Stretch rows gate nothing.
 ===============
 
 The model carries the records that are too long for transistors. At each
-corner the block decks give its parameters, and it converts 0 to 16 cells
+corner the block decks give its parameters, the memory after the four
+largest steps from the fullscale deck among them, and it converts 0 to 16 cells
 back to back in both ranges and 10 000 random weight and activation
 patterns a range. The trimmed error scales each code by the line through
 the 0 and 16 cell codes of its corner before the exact dot product is taken

@@ -122,7 +122,9 @@ what each one shows.
 | `make datasheet`, `make images` | the datasheet's tables and plots from a whole sign-off run in `build/signoff` (the plots need matplotlib) |
 
 The last whole run of `.ci/run` on a clean clone with an empty HOME, on
-commit 858c216, took 25.2 minutes on 8 cores.
+commit 858c216, took 25.2 minutes on 8 cores. A rerun on commit 6668080, after
+changes to documents and open items only, gave the same figures and verdicts
+in 26.5 minutes.
 
 ## 4 Documents
 

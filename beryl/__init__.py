@@ -73,6 +73,31 @@ def read_values(name, keys):
     return path, values
 
 
+def read_wave(name, names):
+    """Columns of an ngspice wrdata file whose first line names them, time first, as a dict of
+    arrays keyed by those names."""
+    import numpy as np    # only the wave posts need numpy
+
+    path, text = read_text(name)
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise InputError(f"{path}: empty")
+    header = lines[0].split()
+    if tuple(header) != tuple(names):
+        raise InputError(f"{path}: columns {' '.join(header)}, expected {' '.join(names)}")
+    try:
+        table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise InputError(f"{path}: a row is not numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 10:
+        raise InputError(f"{path}: rows do not hold {len(names)} columns")
+    if not np.all(np.isfinite(table)):
+        raise InputError(f"{path}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise InputError(f"{path}: time runs backwards")
+    return dict(zip(names, table.T))
+
+
 def run(main, program):
     """Run a command-line main, turning an input error into a message and exit status 1."""
     try:

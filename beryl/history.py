@@ -6,7 +6,8 @@ import argparse
 
 import numpy as np
 
-from beryl import InputError, read_text, read_values, run
+import beryl
+from beryl import InputError, read_values, run
 
 CELLS  = 16
 BAND   = 5e-4      # settled within 0.05 % of the final current
@@ -42,25 +43,8 @@ def read_static(name):
 
 
 def read_wave(name):
-    """Columns of a wrdata file with one time scale and a header of vector names."""
-    path, text = read_text(name)
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise InputError(f"{path}: empty")
-    header = lines[0].split()
-    if tuple(header) != WAVE_NAMES:
-        raise InputError(f"{path}: columns {' '.join(header)}, expected {' '.join(WAVE_NAMES)}")
-    try:
-        table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise InputError(f"{path}: a row is not numbers") from None
-    if table.ndim != 2 or table.shape[1] != len(WAVE_NAMES) or len(table) < 10:
-        raise InputError(f"{path}: rows do not hold {len(WAVE_NAMES)} columns")
-    if not np.all(np.isfinite(table)):
-        raise InputError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise InputError(f"{path}: time runs backwards")
-    return dict(zip(WAVE_NAMES, table.T))
+    """Columns of a wrdata file of the fullscale deck."""
+    return beryl.read_wave(name, WAVE_NAMES)
 
 
 # ---------------------------------------------------------------------------
@@ -93,10 +77,16 @@ def segments(wave):
     return spans
 
 
+def resample(time, values, start, end):
+    """The data's time points inside start to end with both ends added, and values on them."""
+    grid = np.union1d(time[(time > start) & (time < end)], [start, end])
+    return grid, np.interp(grid, time, values)
+
+
 def window_mean(time, values, start, end):
     """Time-weighted mean of values over start to end."""
-    grid = np.union1d(time[(time > start) & (time < end)], [start, end])
-    return float(np.trapezoid(np.interp(grid, time, values), grid) / (end - start))
+    grid, sampled = resample(time, values, start, end)
+    return float(np.trapezoid(sampled, grid) / (end - start))
 
 
 def memory(time, current, release, end):
@@ -128,8 +118,8 @@ def memory(time, current, release, end):
 
     if settled == release:
         return 0.0, final, 0.0, 0.0
-    grid = np.union1d(time[(time > release) & (time < settled)], [release, settled])
-    error = np.interp(grid, time, current) - final
+    grid, sampled = resample(time, current, release, settled)
+    error = sampled - final
     charge = float(np.trapezoid(error, grid))
     weight = float(np.trapezoid(np.abs(error), grid))
     centroid = float(np.trapezoid(np.abs(error) * (grid - release), grid) / weight) if weight > 0 else 0.0
@@ -138,8 +128,7 @@ def memory(time, current, release, end):
 
 def extremes(time, values, start, end):
     """Smallest and largest value over start to end, the ends interpolated."""
-    grid = np.union1d(time[(time > start) & (time < end)], [start, end])
-    sampled = np.interp(grid, time, values)
+    _, sampled = resample(time, values, start, end)
     return float(sampled.min()), float(sampled.max())
 
 

@@ -55,13 +55,6 @@ def memory_fit(unit, steps, index):
     return fit["rise"], fit["fall"], max(tau, TAU_MIN)
 
 
-def memory_charge(values, nepers, index):
-    """The model's memory charge of each largest step into range index, as the model computes it."""
-    suffix = f"_range{index}"
-    return {name: step * values[("memory_rise" if step > 0 else "memory_fall") + suffix]
-            for name, step in nepers.items()}
-
-
 def parameters(unit, mirror, packet, memory):
     """Model parameters from the block figures: unit, mirror and memory hold one dict a range,
     memory the charge, current and centroid of each largest step into that range."""

@@ -6,7 +6,8 @@ import argparse
 
 import numpy as np
 
-from beryl import InputError, read_text, read_values, run
+import beryl
+from beryl import InputError, read_values, run
 
 STIMULUS_NAMES = ("ftest", "atest", "tsine", "tfrom", "tto")
 POINTS = 4000
@@ -14,21 +15,8 @@ POINTS = 4000
 
 def read_wave(name):
     """Time and bitline voltage from a wrdata file with the header "time v(rbl)"."""
-    path, text = read_text(name)
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines or lines[0].split() != ["time", "v(rbl)"]:
-        raise InputError(f"{path}: the first line must be the header time v(rbl)")
-    try:
-        table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise InputError(f"{path}: a row is not numbers") from None
-    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 10:
-        raise InputError(f"{path}: rows do not hold two columns")
-    if not np.all(np.isfinite(table)):
-        raise InputError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise InputError(f"{path}: time runs backwards")
-    return table[:, 0], table[:, 1]
+    columns = beryl.read_wave(name, ("time", "v(rbl)"))
+    return columns["time"], columns["v(rbl)"]
 
 
 def fit(time, voltage, stimulus):

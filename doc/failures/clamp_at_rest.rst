@@ -8,7 +8,10 @@ Well clamp conducting at rest
 With the dead-band well clamp beside the servo, the stability bench at
 fs_hot, 16 uA range, found no 0 dB crossing in the well loop, and the
 clamp's own loop peaked 0.3 dB under unity, so pm_deg failed. The same
-bench without the clamp reads 77.8 deg there.
+bench without the clamp reads 77.8 deg there. Both figures come from the
+stability bench run with the scratch circuits of the attempt record on the
+well's charge in SETTLE (section 4), extracted core with the other blocks
+as schematics, one nominal sample.
 
 Cause
 -----

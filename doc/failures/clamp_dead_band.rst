@@ -7,7 +7,9 @@ Dead band of the well clamp at 0 C and at 70 C
 
 The well clamp's outputs must carry no current while RBL sits within its
 dead band. Two versions failed this, one at each end of the temperature
-range.
+range. The figures below come from the scratch copies of the fullscale
+deck named in the attempt record on the well's charge in SETTLE (section 3),
+extracted core with the other blocks as schematics, one nominal sample.
 
 Cause
 -----

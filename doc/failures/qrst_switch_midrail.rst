@@ -7,7 +7,9 @@ QRST switch resistance at mid-rail
 
 A well clamp that drives G with up to 10 uA of current moved G far more
 slowly at ss_cold than its current allowed, and SRV ran 0.2 V away from G
-during SETTLE.
+during SETTLE (scratch copy of the fullscale deck with a well clamp of the
+attempt record on the well's charge in SETTLE, extracted core with the
+other blocks as schematics, one nominal sample).
 
 Cause
 -----

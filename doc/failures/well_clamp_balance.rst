@@ -9,7 +9,8 @@ The first well clamp, which drove G from its own current with no servo
 pair beside it, held V_F at 0.15 to 0.20 V until the release, but 1 us
 later V_F read 0.097 to 0.157 V at ss_cold and 0.034 to 0.063 V at fs_hot
 in the 16 uA range (attempt record on the well's charge in SETTLE,
-section 1).
+section 1: a scratch copy of the fullscale deck, extracted core with the
+other blocks as schematics, one nominal sample).
 
 Cause
 -----

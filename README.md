@@ -77,7 +77,9 @@ four planted faults are caught. The model meets its agreement row at every
 corner and in both ranges, the logic bench and the reset test report no
 failure and no unknown output, and the routed sequencer meets its slack and
 routing rows. The rows that stay open, each in `signoff/pending` with its
-best figure and the design notes that record its attempts, are listed below.
+best figure and the design notes that record its attempts, are listed below. Their figures
+come from transistors: the mirror core extracted from its layout, the other
+blocks from their schematics.
 
 | Row | Limit | Worst figure |
 |---|---|---|

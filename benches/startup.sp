@@ -1,4 +1,4 @@
-startup: supply ramp with reset held, then a range change
+startup: supply ramp with reset held, 16 cells at the first START, then a range change
 * ---------------------------------------------------------------------------
 * startup.sp  bias and mirror settling after power-up and RANGE
 * ---------------------------------------------------------------------------
@@ -49,22 +49,28 @@ rwbl   wbl_source  wbl  1k
 vwblb  wblb_source 0 0
 rwblb  wblb_source wblb 1k
 
-ract0  high act0  1k
-ract1  high act1  1k
-ract2  high act2  1k
-ract3  high act3  1k
-ract4  high act4  1k
-ract5  high act5  1k
-ract6  high act6  1k
-ract7  high act7  1k
-ract8  high act8  1k
-ract9  high act9  1k
-ract10 high act10 1k
-ract11 high act11 1k
-ract12 high act12 1k
-ract13 high act13 1k
-ract14 high act14 1k
-ract15 high act15 1k
+* The sequencer holds its activations at zero while RST_N is low, so the
+* cells draw no read current during the ramp. All 16 arrive at the first
+* START that can take them, tfirst after the ramp ends, before the bias is
+* up: the worst state that the column can reach there.
+.param tact = {tramp + tfirst}
+vact   act_on 0 pwl(0 0 {tact} 0 {tact+1n} {vdd})
+ract0  act_on act0  1k
+ract1  act_on act1  1k
+ract2  act_on act2  1k
+ract3  act_on act3  1k
+ract4  act_on act4  1k
+ract5  act_on act5  1k
+ract6  act_on act6  1k
+ract7  act_on act7  1k
+ract8  act_on act8  1k
+ract9  act_on act9  1k
+ract10 act_on act10 1k
+ract11 act_on act11 1k
+ract12 act_on act12 1k
+ract13 act_on act13 1k
+ract14 act_on act14 1k
+ract15 act_on act15 1k
 
 * ---------------------------------------------------------------------------
 * Column, as beryl_column with an ammeter in IOUT

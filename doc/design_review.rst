@@ -330,5 +330,5 @@ checks it. Where a row stays open, signoff/pending names it.
    * - R41
      - Power read 20 clocks of INTEGRATE, and start-up printed no forward bias.
      - limit
-     - The power bench averages one whole conversion from the edge that takes START, SETTLE and the range change included. startup prints the well's largest forward bias (startup_forward_bias, at most 0.3 V), which peaks at the end of the supply ramp, in the design before this change too. Open.
+     - The power bench averages one whole conversion from the edge that takes START, SETTLE and the range change included. startup prints the well's largest forward bias (startup_forward_bias, at most 0.3 V), which reads more than 0.3 V at the cold corners and tt, in the design before this change too, with the well forward biased after the ramp before any cell is on (failure note: Forward bias of the well after power-up). Open.
      - power, startup (vfwd_startup_v)

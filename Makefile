@@ -33,15 +33,19 @@ build/netlist/%.spice: cells/xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-# The mirror core is drawn by a Magic script, which also writes the GDS.
+# Drawn blocks: each has a Magic script that writes its GDS. The script runs
+# in a folder of its own, so the generated device cells of two blocks never
+# meet.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DRAWN   := beryl_mirror_core
 
-layout: build/layout/beryl_mirror_core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/beryl_mirror_core.gds: layout/beryl_mirror_core.tcl
-	@mkdir -p $(@D)
-	rm -f $(@D)/*.mag $(@D)/*.gds
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+build/layout/%.gds: layout/%.tcl
+	rm -rf $(@D)/$* $@
+	@mkdir -p $(@D)/$*
+	cd $(@D)/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	mv $(@D)/$*/$*.gds $@
 	@test -s $@
 
 # Extraction of the core, with its fingers merged to the schematic's devices
@@ -76,7 +80,7 @@ test: all logic-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/beryl_mirror_core.toml
+	for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run signoff/beryl.toml
 
 # Main job: the convert bench at tt, 16 uA range. Its second conversion

@@ -12,15 +12,45 @@ load beryl_mirror_core -force
 # Sizes
 # ---------------------------------------------------------------------------
 # Every unit is two half units, each a self-cascode of a top device (LT) over
-# a cascode device (LC), HALF fingers of FINGER um each.
+# a cascode device (LC), HALF fingers of FINGER um each. The half-unit sheet
+# holds those sizes, and they are read from it here.
 
-set FINGER 10.0
-set LT     1.6
-set LC     0.8
-set HALF   32
+proc sheet_size {path device key} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp "name=$device \[^\n\]* $key=(\[0-9.\]+)" $text -> value]} {
+        error "$path gives no $key for $device"
+    }
+    return $value
+}
+
+set SHEET  [file join [file dirname [file normalize [info script]]] .. cells xschem beryl_mirror_half.sch]
+set HALF   [sheet_size $SHEET MT nf]
+set FINGER [expr {double([sheet_size $SHEET MT W]) / $HALF}]
+set LT     [sheet_size $SHEET MT L]
+set LC     [sheet_size $SHEET MC L]
+if {[sheet_size $SHEET MC W] != [sheet_size $SHEET MT W] || [sheet_size $SHEET MC nf] != $HALF} {
+    error "the half unit's two devices must share their fingers"
+}
 set LCAS   2.0
 set NCAS   24
 set MIM    28.0
+
+# ---------------------------------------------------------------------------
+# Rule values
+# ---------------------------------------------------------------------------
+# The device generator places contacted fingers L + FINGERGAP apart and
+# draws DEVEDGE of diffusion and well beyond the outer ones.
+
+set FINGERGAP 0.29
+set DEVEDGE   0.65
+set CONTACT   0.17
+set VIA1CUT   0.26
+set VIA1PAD   0.43
+set VIA2CUT   0.28
+set VIA2PAD   0.40
+set GATEBAR   0.23
 
 # ---------------------------------------------------------------------------
 # Floor plan
@@ -53,21 +83,27 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc pitch {l} { expr {$l + 0.29} }
-proc width {l nf} { expr {$nf * [pitch $l] + 0.65} }
+proc pitch {l} { global FINGERGAP; expr {$l + $FINGERGAP} }
+proc width {l nf} { global DEVEDGE; expr {$nf * [pitch $l] + $DEVEDGE} }
 
 # Column k of a device centred at cx
 proc column {l nf cx k} { expr {$cx + ($k - $nf / 2.0) * [pitch $l]} }
 
+proc square {layer x y size} {
+    rect $layer [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
+}
+
 proc via1 {x y} {
-    rect m1 [expr {$x - 0.215}] [expr {$y - 0.215}] [expr {$x + 0.215}] [expr {$y + 0.215}]
-    rect m2 [expr {$x - 0.215}] [expr {$y - 0.215}] [expr {$x + 0.215}] [expr {$y + 0.215}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    global VIA1CUT VIA1PAD
+    square m1 $x $y $VIA1PAD
+    square m2 $x $y $VIA1PAD
+    square via1 $x $y $VIA1CUT
 }
 
 proc via2 {x y} {
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    global VIA2CUT VIA2PAD
+    square m2 $x $y $VIA2PAD
+    square via2 $x $y $VIA2CUT
 }
 
 # A multi-finger pfet centred at (cx, cy) with its source columns (even) on a
@@ -75,7 +111,7 @@ proc via2 {x y} {
 # The gate contacts at both ends are joined by metal1 bars. Returns the bar
 # and gate-bar y values and the device's left and right edges.
 proc device {name model l nf cx cy} {
-    global FINGER BAR
+    global FINGER BAR GATEBAR
     set w [width $l $nf]
     box [expr {$cx - $w / 2}]um [expr {$cy - ($FINGER + 1.0) / 2}]um \
         [expr {$cx - $w / 2}]um [expr {$cy - ($FINGER + 1.0) / 2}]um
@@ -94,22 +130,23 @@ proc device {name model l nf cx cy} {
 
     set top [expr {$cy + $FINGER / 2 + 0.205}]
     set bottom [expr {$cy - $FINGER / 2 - 0.435}]
-    rect m1 [expr {$first + 0.165}] $top [expr {$last - 0.165}] [expr {$top + 0.23}]
-    rect m1 [expr {$first + 0.165}] $bottom [expr {$last - 0.165}] [expr {$bottom + 0.23}]
-    return [list $sy $dy [expr {$top + 0.115}] [expr {$bottom + 0.115}] \
+    rect m1 [expr {$first + 0.165}] $top [expr {$last - 0.165}] [expr {$top + $GATEBAR}]
+    rect m1 [expr {$first + 0.165}] $bottom [expr {$last - 0.165}] [expr {$bottom + $GATEBAR}]
+    return [list $sy $dy [expr {$top + $GATEBAR / 2}] [expr {$bottom + $GATEBAR / 2}] \
                 [expr {$cx - $w / 2}] [expr {$cx + $w / 2}] $first $last]
 }
 
 # N-tap strip on metal1
 proc tapstrip {x1 x2 y} {
+    global CONTACT
     rect nsd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
     rect li $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.5}]} {
-        rect nsc $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+        rect nsc $x [expr {$y - $CONTACT / 2}] [expr {$x + $CONTACT}] [expr {$y + $CONTACT / 2}]
     }
     rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.4} {set x [expr {$x + 0.5}]} {
-        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        square mcon $x $y $CONTACT
     }
 }
 
@@ -187,7 +224,7 @@ for {set row 0} {$row < $ROWS} {incr row} {
         set g   [track $col G]
         rect m2 [expr {$vdd - 0.25}] [expr {$tsy - $BAR / 2}] [expr {$tleft + 0.5}] [expr {$tsy + $BAR / 2}]
         foreach y [list $ttop $tbottom $ctop $cbottom] {
-            rect m1 [expr {$g - 0.16}] [expr {$y - 0.115}] [expr {$left + 0.6}] [expr {$y + 0.115}]
+            rect m1 [expr {$g - 0.16}] [expr {$y - $GATEBAR / 2}] [expr {$left + 0.6}] [expr {$y + $GATEBAR / 2}]
             via1 $g $y
         }
 
@@ -366,9 +403,9 @@ foreach {net first last} {NA 0 0 NB 1 3} {
 lassign [lindex $parts 0] sy dy top bottom
 set casright [expr {[lindex $casx 3] + $WCAS}]
 foreach y [list $top $bottom] {
-    rect m1 [expr {[lindex $casx 0] + 0.4}] [expr {$y - 0.115}] [expr {$casright + 1.5}] [expr {$y + 0.115}]
+    rect m1 [expr {[lindex $casx 0] + 0.4}] [expr {$y - $GATEBAR / 2}] [expr {$casright + 1.5}] [expr {$y + $GATEBAR / 2}]
 }
-rect m1 [expr {$casright + 1.0}] [expr {$bottom - 0.115}] [expr {$casright + 1.5}] [expr {$top + 0.115}]
+rect m1 [expr {$casright + 1.0}] [expr {$bottom - $GATEBAR / 2}] [expr {$casright + 1.5}] [expr {$top + $GATEBAR / 2}]
 
 # ---------------------------------------------------------------------------
 # Sampling switch and cutoff pfet
@@ -408,14 +445,14 @@ via1 $gx [dict get $BUS G]
 
 # MQ's lower gate contact alone is under the metal1 area rule
 set qbottom [expr {$mq - 0.5 - 0.32}]
-rect m1 [expr {$SWX - 0.3}] [expr {$qbottom - 0.115}] [expr {$SWX + 0.3}] [expr {$qbottom + 0.115}]
+rect m1 [expr {$SWX - 0.3}] [expr {$qbottom - $GATEBAR / 2}] [expr {$SWX + 0.3}] [expr {$qbottom + $GATEBAR / 2}]
 
 # MR's gate to VDD, MQ's gate out to the left
 via1 $SWX $rgate
 rect m2 [expr {$SWX - 0.25}] $rgate [expr {$SWX + 0.25}] [dict get $BUS VDD]
 via1 $SWX [dict get $BUS VDD]
 set QRSTX [expr {$SWX - 2.5}]
-rect m1 $QRSTX [expr {$qgate - 0.115}] $SWX [expr {$qgate + 0.115}]
+rect m1 $QRSTX [expr {$qgate - $GATEBAR / 2}] $SWX [expr {$qgate + $GATEBAR / 2}]
 
 # Well and its tap on VDD
 set SWTAP [expr {$SRVY - 1.5}]
@@ -450,6 +487,11 @@ pin VDD   metal1 [expr {[track 0 VDD] + 1.0}] [dict get $BUS VDD]
 # ---------------------------------------------------------------------------
 
 select top cell
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts "drc: [drc list count total] errors"
 save beryl_mirror_core
 gds write beryl_mirror_core
 

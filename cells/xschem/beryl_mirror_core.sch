@@ -70,179 +70,147 @@ C {devices/lab_pin.sym} 3620 0 0 1 {name=f13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3740 0 0 0 {name=f14 sig_type=std_logic lab=QRSTB}
 C {devices/lab_pin.sym} 3780 0 0 1 {name=f15 sig_type=std_logic lab=VDD}
 T {The half-unit array below the frame is typed out by tools/core_sheet.py; edit the frame or the script, not this file.} 0 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MI0Ta model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 80 0 0 {name=MI0Ca model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 20 -30 20 -60 {lab=VDD}
-N 20 30 20 50 {lab=NI0A}
-N -20 0 -20 80 {lab=G}
-N 20 110 20 140 {lab=RBL}
-C {devices/lab_pin.sym} 20 -60 0 1 {name=a0 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 0 0 1 {name=a1 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 20 80 0 1 {name=a2 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 20 140 0 1 {name=a3 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} -20 80 0 0 {name=a4 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 0 0 0 {name=MI0Tb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 80 0 0 {name=MI0Cb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 180 -30 180 -60 {lab=VDD}
-N 180 30 180 50 {lab=NI0B}
-N 140 0 140 80 {lab=G}
-N 180 110 180 140 {lab=RBL}
-C {devices/lab_pin.sym} 180 -60 0 1 {name=a5 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 0 0 1 {name=a6 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 180 80 0 1 {name=a7 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 180 140 0 1 {name=a8 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 140 80 0 0 {name=a9 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=MI1Ta model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 80 0 0 {name=MI1Ca model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 340 -30 340 -60 {lab=VDD}
-N 340 30 340 50 {lab=NI1A}
-N 300 0 300 80 {lab=G}
-N 340 110 340 140 {lab=RBL}
-C {devices/lab_pin.sym} 340 -60 0 1 {name=a10 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 340 0 0 1 {name=a11 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 340 80 0 1 {name=a12 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 340 140 0 1 {name=a13 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 300 80 0 0 {name=a14 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=MI1Tb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 80 0 0 {name=MI1Cb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 500 -30 500 -60 {lab=VDD}
-N 500 30 500 50 {lab=NI1B}
-N 460 0 460 80 {lab=G}
-N 500 110 500 140 {lab=RBL}
-C {devices/lab_pin.sym} 500 -60 0 1 {name=a15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 0 0 1 {name=a16 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 500 80 0 1 {name=a17 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 500 140 0 1 {name=a18 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 460 80 0 0 {name=a19 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=MI2Ta model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 80 0 0 {name=MI2Ca model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 660 -30 660 -60 {lab=VDD}
-N 660 30 660 50 {lab=NI2A}
-N 620 0 620 80 {lab=G}
-N 660 110 660 140 {lab=RBL}
-C {devices/lab_pin.sym} 660 -60 0 1 {name=a20 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 660 0 0 1 {name=a21 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 660 80 0 1 {name=a22 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 660 140 0 1 {name=a23 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 620 80 0 0 {name=a24 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MI2Tb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 80 0 0 {name=MI2Cb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 820 -30 820 -60 {lab=VDD}
-N 820 30 820 50 {lab=NI2B}
-N 780 0 780 80 {lab=G}
-N 820 110 820 140 {lab=RBL}
-C {devices/lab_pin.sym} 820 -60 0 1 {name=a25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 0 0 1 {name=a26 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 820 80 0 1 {name=a27 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 820 140 0 1 {name=a28 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 780 80 0 0 {name=a29 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MI3Ta model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 80 0 0 {name=MI3Ca model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 980 -30 980 -60 {lab=VDD}
-N 980 30 980 50 {lab=NI3A}
-N 940 0 940 80 {lab=G}
-N 980 110 980 140 {lab=RBL}
-C {devices/lab_pin.sym} 980 -60 0 1 {name=a30 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 980 0 0 1 {name=a31 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 980 80 0 1 {name=a32 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 980 140 0 1 {name=a33 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 940 80 0 0 {name=a34 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 0 0 0 {name=MI3Tb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 80 0 0 {name=MI3Cb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 1140 -30 1140 -60 {lab=VDD}
-N 1140 30 1140 50 {lab=NI3B}
-N 1100 0 1100 80 {lab=G}
-N 1140 110 1140 140 {lab=RBL}
-C {devices/lab_pin.sym} 1140 -60 0 1 {name=a35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1140 0 0 1 {name=a36 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1140 80 0 1 {name=a37 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1140 140 0 1 {name=a38 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1100 80 0 0 {name=a39 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=MA0Ta model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 80 0 0 {name=MA0Ca model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 1300 -30 1300 -60 {lab=VDD}
-N 1300 30 1300 50 {lab=NA0A}
-N 1260 0 1260 80 {lab=G}
-N 1300 110 1300 140 {lab=NA}
-C {devices/lab_pin.sym} 1300 -60 0 1 {name=a40 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1300 0 0 1 {name=a41 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1300 80 0 1 {name=a42 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1300 140 0 1 {name=a43 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 1260 80 0 0 {name=a44 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MA0Tb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 80 0 0 {name=MA0Cb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 1460 -30 1460 -60 {lab=VDD}
-N 1460 30 1460 50 {lab=NA0B}
-N 1420 0 1420 80 {lab=G}
-N 1460 110 1460 140 {lab=NA}
-C {devices/lab_pin.sym} 1460 -60 0 1 {name=a45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1460 0 0 1 {name=a46 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1460 80 0 1 {name=a47 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1460 140 0 1 {name=a48 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 1420 80 0 0 {name=a49 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MB0Ta model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 80 0 0 {name=MB0Ca model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 1620 -30 1620 -60 {lab=VDD}
-N 1620 30 1620 50 {lab=NB0A}
-N 1580 0 1580 80 {lab=G}
-N 1620 110 1620 140 {lab=NB}
-C {devices/lab_pin.sym} 1620 -60 0 1 {name=a50 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=a51 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1620 80 0 1 {name=a52 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1620 140 0 1 {name=a53 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1580 80 0 0 {name=a54 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=MB0Tb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 80 0 0 {name=MB0Cb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 1780 -30 1780 -60 {lab=VDD}
-N 1780 30 1780 50 {lab=NB0B}
-N 1740 0 1740 80 {lab=G}
-N 1780 110 1780 140 {lab=NB}
-C {devices/lab_pin.sym} 1780 -60 0 1 {name=a55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1780 0 0 1 {name=a56 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1780 80 0 1 {name=a57 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1780 140 0 1 {name=a58 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1740 80 0 0 {name=a59 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 0 0 0 {name=MB1Ta model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 80 0 0 {name=MB1Ca model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 1940 -30 1940 -60 {lab=VDD}
-N 1940 30 1940 50 {lab=NB1A}
-N 1900 0 1900 80 {lab=G}
-N 1940 110 1940 140 {lab=NB}
-C {devices/lab_pin.sym} 1940 -60 0 1 {name=a60 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1940 0 0 1 {name=a61 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1940 80 0 1 {name=a62 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 1940 140 0 1 {name=a63 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1900 80 0 0 {name=a64 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 0 0 0 {name=MB1Tb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 80 0 0 {name=MB1Cb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 2100 -30 2100 -60 {lab=VDD}
-N 2100 30 2100 50 {lab=NB1B}
-N 2060 0 2060 80 {lab=G}
-N 2100 110 2100 140 {lab=NB}
-C {devices/lab_pin.sym} 2100 -60 0 1 {name=a65 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2100 0 0 1 {name=a66 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 2100 80 0 1 {name=a67 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 2100 140 0 1 {name=a68 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 2060 80 0 0 {name=a69 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=MB2Ta model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 80 0 0 {name=MB2Ca model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 2260 -30 2260 -60 {lab=VDD}
-N 2260 30 2260 50 {lab=NB2A}
-N 2220 0 2220 80 {lab=G}
-N 2260 110 2260 140 {lab=NB}
-C {devices/lab_pin.sym} 2260 -60 0 1 {name=a70 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2260 0 0 1 {name=a71 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 2260 80 0 1 {name=a72 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 2260 140 0 1 {name=a73 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 2220 80 0 0 {name=a74 sig_type=std_logic lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MB2Tb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=1.6 nf=32}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 80 0 0 {name=MB2Cb model=pfet_01v8_lvt spiceprefix=X ad=46.4 as=49.3 pd=329.3 ps=349.9 nrd=0.0009062 nrs=0.0009062 W=320 L=0.8 nf=32}
-N 2420 -30 2420 -60 {lab=VDD}
-N 2420 30 2420 50 {lab=NB2B}
-N 2380 0 2380 80 {lab=G}
-N 2420 110 2420 140 {lab=NB}
-C {devices/lab_pin.sym} 2420 -60 0 1 {name=a75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2420 0 0 1 {name=a76 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 2420 80 0 1 {name=a77 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 2420 140 0 1 {name=a78 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 2380 80 0 0 {name=a79 sig_type=std_logic lab=G}
+C {beryl_mirror_half.sym} 0 0 0 0 {name=xI0a}
+N -50 0 -70 0 {lab=G}
+C {devices/lab_pin.sym} -70 0 0 0 {name=a0 sig_type=std_logic lab=G}
+N 0 -60 0 -80 {lab=VDD}
+C {devices/lab_pin.sym} 0 -80 0 1 {name=a1 sig_type=std_logic lab=VDD}
+N 50 0 70 0 {lab=RBL}
+C {devices/lab_pin.sym} 70 0 0 1 {name=a2 sig_type=std_logic lab=RBL}
+N 0 60 0 80 {lab=RBL}
+C {devices/lab_pin.sym} 0 80 0 1 {name=a3 sig_type=std_logic lab=RBL}
+C {beryl_mirror_half.sym} 160 0 0 0 {name=xI0b}
+N 110 0 90 0 {lab=G}
+C {devices/lab_pin.sym} 90 0 0 0 {name=a4 sig_type=std_logic lab=G}
+N 160 -60 160 -80 {lab=VDD}
+C {devices/lab_pin.sym} 160 -80 0 1 {name=a5 sig_type=std_logic lab=VDD}
+N 210 0 230 0 {lab=RBL}
+C {devices/lab_pin.sym} 230 0 0 1 {name=a6 sig_type=std_logic lab=RBL}
+N 160 60 160 80 {lab=RBL}
+C {devices/lab_pin.sym} 160 80 0 1 {name=a7 sig_type=std_logic lab=RBL}
+C {beryl_mirror_half.sym} 320 0 0 0 {name=xI1a}
+N 270 0 250 0 {lab=G}
+C {devices/lab_pin.sym} 250 0 0 0 {name=a8 sig_type=std_logic lab=G}
+N 320 -60 320 -80 {lab=VDD}
+C {devices/lab_pin.sym} 320 -80 0 1 {name=a9 sig_type=std_logic lab=VDD}
+N 370 0 390 0 {lab=RBL}
+C {devices/lab_pin.sym} 390 0 0 1 {name=a10 sig_type=std_logic lab=RBL}
+N 320 60 320 80 {lab=RBL}
+C {devices/lab_pin.sym} 320 80 0 1 {name=a11 sig_type=std_logic lab=RBL}
+C {beryl_mirror_half.sym} 480 0 0 0 {name=xI1b}
+N 430 0 410 0 {lab=G}
+C {devices/lab_pin.sym} 410 0 0 0 {name=a12 sig_type=std_logic lab=G}
+N 480 -60 480 -80 {lab=VDD}
+C {devices/lab_pin.sym} 480 -80 0 1 {name=a13 sig_type=std_logic lab=VDD}
+N 530 0 550 0 {lab=RBL}
+C {devices/lab_pin.sym} 550 0 0 1 {name=a14 sig_type=std_logic lab=RBL}
+N 480 60 480 80 {lab=RBL}
+C {devices/lab_pin.sym} 480 80 0 1 {name=a15 sig_type=std_logic lab=RBL}
+C {beryl_mirror_half.sym} 640 0 0 0 {name=xI2a}
+N 590 0 570 0 {lab=G}
+C {devices/lab_pin.sym} 570 0 0 0 {name=a16 sig_type=std_logic lab=G}
+N 640 -60 640 -80 {lab=VDD}
+C {devices/lab_pin.sym} 640 -80 0 1 {name=a17 sig_type=std_logic lab=VDD}
+N 690 0 710 0 {lab=RBL}
+C {devices/lab_pin.sym} 710 0 0 1 {name=a18 sig_type=std_logic lab=RBL}
+N 640 60 640 80 {lab=RBL}
+C {devices/lab_pin.sym} 640 80 0 1 {name=a19 sig_type=std_logic lab=RBL}
+C {beryl_mirror_half.sym} 800 0 0 0 {name=xI2b}
+N 750 0 730 0 {lab=G}
+C {devices/lab_pin.sym} 730 0 0 0 {name=a20 sig_type=std_logic lab=G}
+N 800 -60 800 -80 {lab=VDD}
+C {devices/lab_pin.sym} 800 -80 0 1 {name=a21 sig_type=std_logic lab=VDD}
+N 850 0 870 0 {lab=RBL}
+C {devices/lab_pin.sym} 870 0 0 1 {name=a22 sig_type=std_logic lab=RBL}
+N 800 60 800 80 {lab=RBL}
+C {devices/lab_pin.sym} 800 80 0 1 {name=a23 sig_type=std_logic lab=RBL}
+C {beryl_mirror_half.sym} 960 0 0 0 {name=xI3a}
+N 910 0 890 0 {lab=G}
+C {devices/lab_pin.sym} 890 0 0 0 {name=a24 sig_type=std_logic lab=G}
+N 960 -60 960 -80 {lab=VDD}
+C {devices/lab_pin.sym} 960 -80 0 1 {name=a25 sig_type=std_logic lab=VDD}
+N 1010 0 1030 0 {lab=RBL}
+C {devices/lab_pin.sym} 1030 0 0 1 {name=a26 sig_type=std_logic lab=RBL}
+N 960 60 960 80 {lab=RBL}
+C {devices/lab_pin.sym} 960 80 0 1 {name=a27 sig_type=std_logic lab=RBL}
+C {beryl_mirror_half.sym} 1120 0 0 0 {name=xI3b}
+N 1070 0 1050 0 {lab=G}
+C {devices/lab_pin.sym} 1050 0 0 0 {name=a28 sig_type=std_logic lab=G}
+N 1120 -60 1120 -80 {lab=VDD}
+C {devices/lab_pin.sym} 1120 -80 0 1 {name=a29 sig_type=std_logic lab=VDD}
+N 1170 0 1190 0 {lab=RBL}
+C {devices/lab_pin.sym} 1190 0 0 1 {name=a30 sig_type=std_logic lab=RBL}
+N 1120 60 1120 80 {lab=RBL}
+C {devices/lab_pin.sym} 1120 80 0 1 {name=a31 sig_type=std_logic lab=RBL}
+C {beryl_mirror_half.sym} 1280 0 0 0 {name=xA0a}
+N 1230 0 1210 0 {lab=G}
+C {devices/lab_pin.sym} 1210 0 0 0 {name=a32 sig_type=std_logic lab=G}
+N 1280 -60 1280 -80 {lab=VDD}
+C {devices/lab_pin.sym} 1280 -80 0 1 {name=a33 sig_type=std_logic lab=VDD}
+N 1330 0 1350 0 {lab=RBL}
+C {devices/lab_pin.sym} 1350 0 0 1 {name=a34 sig_type=std_logic lab=RBL}
+N 1280 60 1280 80 {lab=NA}
+C {devices/lab_pin.sym} 1280 80 0 1 {name=a35 sig_type=std_logic lab=NA}
+C {beryl_mirror_half.sym} 1440 0 0 0 {name=xA0b}
+N 1390 0 1370 0 {lab=G}
+C {devices/lab_pin.sym} 1370 0 0 0 {name=a36 sig_type=std_logic lab=G}
+N 1440 -60 1440 -80 {lab=VDD}
+C {devices/lab_pin.sym} 1440 -80 0 1 {name=a37 sig_type=std_logic lab=VDD}
+N 1490 0 1510 0 {lab=RBL}
+C {devices/lab_pin.sym} 1510 0 0 1 {name=a38 sig_type=std_logic lab=RBL}
+N 1440 60 1440 80 {lab=NA}
+C {devices/lab_pin.sym} 1440 80 0 1 {name=a39 sig_type=std_logic lab=NA}
+C {beryl_mirror_half.sym} 1600 0 0 0 {name=xB0a}
+N 1550 0 1530 0 {lab=G}
+C {devices/lab_pin.sym} 1530 0 0 0 {name=a40 sig_type=std_logic lab=G}
+N 1600 -60 1600 -80 {lab=VDD}
+C {devices/lab_pin.sym} 1600 -80 0 1 {name=a41 sig_type=std_logic lab=VDD}
+N 1650 0 1670 0 {lab=RBL}
+C {devices/lab_pin.sym} 1670 0 0 1 {name=a42 sig_type=std_logic lab=RBL}
+N 1600 60 1600 80 {lab=NB}
+C {devices/lab_pin.sym} 1600 80 0 1 {name=a43 sig_type=std_logic lab=NB}
+C {beryl_mirror_half.sym} 1760 0 0 0 {name=xB0b}
+N 1710 0 1690 0 {lab=G}
+C {devices/lab_pin.sym} 1690 0 0 0 {name=a44 sig_type=std_logic lab=G}
+N 1760 -60 1760 -80 {lab=VDD}
+C {devices/lab_pin.sym} 1760 -80 0 1 {name=a45 sig_type=std_logic lab=VDD}
+N 1810 0 1830 0 {lab=RBL}
+C {devices/lab_pin.sym} 1830 0 0 1 {name=a46 sig_type=std_logic lab=RBL}
+N 1760 60 1760 80 {lab=NB}
+C {devices/lab_pin.sym} 1760 80 0 1 {name=a47 sig_type=std_logic lab=NB}
+C {beryl_mirror_half.sym} 1920 0 0 0 {name=xB1a}
+N 1870 0 1850 0 {lab=G}
+C {devices/lab_pin.sym} 1850 0 0 0 {name=a48 sig_type=std_logic lab=G}
+N 1920 -60 1920 -80 {lab=VDD}
+C {devices/lab_pin.sym} 1920 -80 0 1 {name=a49 sig_type=std_logic lab=VDD}
+N 1970 0 1990 0 {lab=RBL}
+C {devices/lab_pin.sym} 1990 0 0 1 {name=a50 sig_type=std_logic lab=RBL}
+N 1920 60 1920 80 {lab=NB}
+C {devices/lab_pin.sym} 1920 80 0 1 {name=a51 sig_type=std_logic lab=NB}
+C {beryl_mirror_half.sym} 2080 0 0 0 {name=xB1b}
+N 2030 0 2010 0 {lab=G}
+C {devices/lab_pin.sym} 2010 0 0 0 {name=a52 sig_type=std_logic lab=G}
+N 2080 -60 2080 -80 {lab=VDD}
+C {devices/lab_pin.sym} 2080 -80 0 1 {name=a53 sig_type=std_logic lab=VDD}
+N 2130 0 2150 0 {lab=RBL}
+C {devices/lab_pin.sym} 2150 0 0 1 {name=a54 sig_type=std_logic lab=RBL}
+N 2080 60 2080 80 {lab=NB}
+C {devices/lab_pin.sym} 2080 80 0 1 {name=a55 sig_type=std_logic lab=NB}
+C {beryl_mirror_half.sym} 2240 0 0 0 {name=xB2a}
+N 2190 0 2170 0 {lab=G}
+C {devices/lab_pin.sym} 2170 0 0 0 {name=a56 sig_type=std_logic lab=G}
+N 2240 -60 2240 -80 {lab=VDD}
+C {devices/lab_pin.sym} 2240 -80 0 1 {name=a57 sig_type=std_logic lab=VDD}
+N 2290 0 2310 0 {lab=RBL}
+C {devices/lab_pin.sym} 2310 0 0 1 {name=a58 sig_type=std_logic lab=RBL}
+N 2240 60 2240 80 {lab=NB}
+C {devices/lab_pin.sym} 2240 80 0 1 {name=a59 sig_type=std_logic lab=NB}
+C {beryl_mirror_half.sym} 2400 0 0 0 {name=xB2b}
+N 2350 0 2330 0 {lab=G}
+C {devices/lab_pin.sym} 2330 0 0 0 {name=a60 sig_type=std_logic lab=G}
+N 2400 -60 2400 -80 {lab=VDD}
+C {devices/lab_pin.sym} 2400 -80 0 1 {name=a61 sig_type=std_logic lab=VDD}
+N 2450 0 2470 0 {lab=RBL}
+C {devices/lab_pin.sym} 2470 0 0 1 {name=a62 sig_type=std_logic lab=RBL}
+N 2400 60 2400 80 {lab=NB}
+C {devices/lab_pin.sym} 2400 80 0 1 {name=a63 sig_type=std_logic lab=NB}

@@ -11,9 +11,11 @@ Mirror core layout
 
 layout/beryl_mirror_core.tcl draws the core in Magic with the kit's device
 generator and writes build/layout/beryl_mirror_core.gds (`make layout`).
-Every unit of the schematic is split into two half units, each a top device
-(32 fingers of 10 um, L = 1.6 um) over its cascode device (32 fingers,
-L = 0.8 um) with its own mid node. The sixteen half units sit in a 4 x 4
+Every unit of the schematic is two half units, each a top device over its
+cascode device with its own mid node. The script reads the half unit's
+finger count, finger width and both lengths from the half-unit sheet, and
+names the rule values it draws with once at its top. It ends by counting
+Magic's DRC errors in the full rule deck, which it prints to its log. The sixteen half units sit in a 4 x 4
 grid that is point-symmetric about its centre, so the input units (I), the
 centre output unit of both ranges (A) and the three 16 uA range units (B)
 all have their centroid at the centre of the array. A sits on the two centre

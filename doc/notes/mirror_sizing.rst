@@ -24,16 +24,22 @@ reaches the cascode gates (CB) through a class-AB buffer (note on the output
 cascode bias buffer), so MCR no longer carries their charge. A slice of an
 eighth of a unit (MCU) returns to RBL the current that MCR takes out of it.
 
+Each unit is two half units in parallel, and the half unit's own sheet
+(beryl_mirror_half) holds the only statement of its sizes: 32 fingers of
+10 um in each device, L = 1.6 um on top and 0.8 um in the cascode. The
+core's sheet places that symbol sixteen times and the core's layout script
+reads the sizes from the same sheet, so the table below gives the unit rows
+as a sum of two halves.
+
 The table below lists the devices of the core and of the servo parts that
 sit in the RBL well.
 
 =========== ============= ====== ======== == ============================
 Device      Kind          W (um) L (um)   nf Role
 =========== ============= ====== ======== == ============================
-MI0..3 T    pfet_01v8_lvt 640    1.6      64 input units, top half
-MI0..3 C    pfet_01v8_lvt 640    0.8      64 input units, cascode half
-MA0 T, C    pfet_01v8_lvt 640    1.6, 0.8 64 centre output unit
-MB0..2 T, C pfet_01v8_lvt 640    1.6, 0.8 64 16 uA range output units
+I0..3       2 half units  640    1.6, 0.8 64 input units
+A0          2 half units  640    1.6, 0.8 64 centre output unit
+B0..2       2 half units  640    1.6, 0.8 64 16 uA range output units
 MCA         pfet_01v8_lvt 240    2        24 cascode of A, well on NA
 MCB         pfet_01v8_lvt 720    2        72 cascode of B, well on NB
 CC0..3      cap_mim_m3_1  28     28       1  C_QFG, 6.4 pF in all

@@ -23,15 +23,20 @@ all: netlists layout extract logic
 schematics: $(SCHEMS)
 netlists: $(NETLISTS)
 
-# The core's sheet is a drawn frame with its half-unit array typed out.
-cells/xschem/beryl_mirror_core.sch: cells/xschem/beryl_mirror_core_frame.sch tools/core_sheet.py tools/schematic.py
+# The core's sheet is a drawn frame with the half-unit symbol placed sixteen
+# times by a script.
+cells/xschem/beryl_mirror_core.sch: cells/xschem/beryl_mirror_core_frame.sch tools/core_sheet.py
 	$(PYTHON) tools/core_sheet.py $< $@
 
-# xschem wants a writable home folder, even in batch mode.
+# xschem wants a writable home folder, even in batch mode. The project's
+# own symbols are found in cells/xschem.
 build/netlist/%.spice: cells/xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' -o $(@D) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells/xschem' -o $(@D) $<
 	@test -s $@
+
+build/netlist/beryl_mirror_core.spice: cells/xschem/beryl_mirror_half.sch cells/xschem/beryl_mirror_half.sym
 
 # Drawn blocks: each has a Magic script that writes its GDS. The script runs
 # in a folder of its own, so the generated device cells of two blocks never
@@ -56,10 +61,14 @@ build/extracted/beryl_mirror_core.merged.spice: build/layout/beryl_mirror_core.g
 	signoff extract signoff/beryl_mirror_core.toml beryl_mirror_core
 	$(PYTHON) tools/merge_fingers.py build/extracted/beryl_mirror_core.spice $@
 
-# The committed pictures: the core from its GDS, the datasheet's plots from
-# the run folders of a whole sign-off run (make check) in build/signoff.
-images: build/layout/beryl_mirror_core.gds
-	$${PYTHON_EXE:-python3} tools/layout_png.py $< doc/img/beryl_mirror_core.png
+# The committed pictures: each drawn block from its GDS, the top cell's
+# symbol, and the datasheet's plots from the run folders of a whole sign-off
+# run (make check) in build/signoff.
+images: layout
+	for block in $(DRAWN); do \
+	  $${PYTHON_EXE:-python3} tools/layout_png.py build/layout/$$block.gds doc/img/$$block.png || exit 1; \
+	done
+	$(PYTHON) tools/symbol_png.py cells/xschem/beryl_mac.sym doc/img/beryl_mac_symbol.png
 	$(PYTHON) tools/datasheet_plots.py build/signoff/beryl/spec doc/img
 
 # The datasheet's tables, from the reports of the same run. RUN names it.

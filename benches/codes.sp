@@ -4,7 +4,7 @@ codes: conversions of 16, 0 and 8 cells back to back
 * ---------------------------------------------------------------------------
 .include sequence.inc
 .include iref_source.inc
-.include ../cells/spice/beryl_column.sp
+.include ../cells/spice/beryl_mac.sp
 
 * Supplies and bench references
 vdd    vdd   0 {vdd}
@@ -61,9 +61,9 @@ ract14 act_high act14 1k
 ract15 act_high act15 1k
 
 * ---------------------------------------------------------------------------
-* Sequencer through d_cosim and the column
+* The IP
 * ---------------------------------------------------------------------------
-.include sequencer.inc
+.include mac.inc
 
 vwbl  wbl_source  0 {vdd}
 rwbl  wbl_source  wbl  1k
@@ -72,8 +72,8 @@ rwblb wblb_source wblb 1k
 
 .control
 set num_threads=1
-save clk start done rst_int dec vdd count0 count1 count2 count3 count4 count5 count6 count7
-+ xcol.xbackend.v_int xcol.xbackend.v_rst
+save clk start done xmac.rst_int xmac.dec vdd count0 count1 count2 count3 count4 count5 count6 count7
++ xmac.xcol.xbackend.v_int xmac.xcol.xbackend.v_rst
 let tend = tdone3 + 250n
 tran 2n $&tend
 

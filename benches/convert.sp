@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 .include sequence.inc
 .include iref_source.inc
-.include ../cells/spice/beryl_column.sp
+.include ../cells/spice/beryl_mac.sp
 
 * Supplies and bench references
 vdd    vdd   0 {vdd}
@@ -74,9 +74,9 @@ vact15 act15_s 0 pwl(0 {vdd} {tdone1+30n} {vdd} {tdone1+31n} {vdd*(15 < measured
 ract15 act15_s act15 1k
 
 * ---------------------------------------------------------------------------
-* Sequencer through d_cosim and the column
+* The IP
 * ---------------------------------------------------------------------------
-.include sequencer.inc
+.include mac.inc
 
 vwbl  wbl_source  0 {vdd}
 rwbl  wbl_source  wbl  1k
@@ -86,17 +86,17 @@ rwblb wblb_source wblb 1k
 
 .control
 set num_threads=1
-save clk start done rst_int dec range vdd count0 count1 count2 count3 count4 count5 count6 count7
-+ xcol.xbackend.v_int xcol.xbackend.v_rst xcol.xbackend.top xcol.xbackend.bottom xcol.rbl xcol.vrwl
+save clk start done xmac.rst_int xmac.dec range vdd count0 count1 count2 count3 count4 count5 count6 count7
++ xmac.xcol.xbackend.v_int xmac.xcol.xbackend.v_rst xmac.xcol.xbackend.top xmac.xcol.xbackend.bottom xmac.xcol.rbl xmac.xcol.vrwl
 let tend = tdone2 + 450n
 tran 2n $&tend
-wrdata vint.txt v(xcol.xbackend.v_int)
+wrdata vint.txt v(xmac.xcol.xbackend.v_int)
 
 let half = v(vdd)[0] / 2
 meas tran start_rise when v(start)=$&half rise=2
 meas tran done_rise  when v(done)=$&half rise=2
 meas tran done_fall  when v(done)=$&half fall=2
-meas tran release    when v(rst_int)=$&half fall=2
+meas tran release    when v(xmac.rst_int)=$&half fall=2
 let cycles = ceil((done_fall - start_rise) / tclk)
 echo "cycles = $&cycles"
 echo "cells = $&measured_cells"
@@ -117,21 +117,21 @@ echo "count = $&count"
 echo "code_lsb = $&code_lsb"
 
 * Second conversion: release, peak and plates
-meas tran vint_release find v(xcol.xbackend.v_int) at=$&release
-meas tran vrst_release find v(xcol.xbackend.v_rst) at=$&release
+meas tran vint_release find v(xmac.xcol.xbackend.v_int) at=$&release
+meas tran vrst_release find v(xmac.xcol.xbackend.v_rst) at=$&release
 let vint_release_error_v = vint_release - vrst_release
 echo "vint_release_error_v = $&vint_release_error_v"
 
 * V_F over the window from 1 us after the release
-let vf_conversion = v(vdd) - v(xcol.rbl)
+let vf_conversion = v(vdd) - v(xmac.xcol.rbl)
 let vf_from = release + 1u
 meas tran vf_release_min_v min vf_conversion from=$&vf_from to=$&done_rise
 meas tran vf_release_max_v max vf_conversion from=$&vf_from to=$&done_rise
-meas tran vint_peak_v max v(xcol.xbackend.v_int) from=$&release to=$&done_rise
-let top_low    = -v(xcol.xbackend.top)
-let bottom_low = -v(xcol.xbackend.bottom)
-let top_high    = v(xcol.xbackend.top) - v(vdd)
-let bottom_high = v(xcol.xbackend.bottom) - v(vdd)
+meas tran vint_peak_v max v(xmac.xcol.xbackend.v_int) from=$&release to=$&done_rise
+let top_low    = -v(xmac.xcol.xbackend.top)
+let bottom_low = -v(xmac.xcol.xbackend.bottom)
+let top_high    = v(xmac.xcol.xbackend.top) - v(vdd)
+let bottom_high = v(xmac.xcol.xbackend.bottom) - v(vdd)
 meas tran top_low_max    max top_low    from=$&start_rise to=$&done_fall
 meas tran bottom_low_max max bottom_low from=$&start_rise to=$&done_fall
 meas tran top_high_max    max top_high    from=$&start_rise to=$&done_fall

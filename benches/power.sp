@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 .include sequence.inc
 .include iref_source.inc
-.include ../cells/spice/beryl_column.sp
+.include ../cells/spice/beryl_mac.sp
 
 * Supplies and bench references
 vdd    vdd   0 {vdd}
@@ -53,9 +53,9 @@ ract14 act_on act14 1k
 ract15 act_on act15 1k
 
 * ---------------------------------------------------------------------------
-* Sequencer through d_cosim and the column
+* The IP
 * ---------------------------------------------------------------------------
-.include sequencer.inc
+.include mac.inc
 
 vwbl  wbl_source  0 {vdd}
 rwbl  wbl_source  wbl  1k

@@ -17,7 +17,7 @@ FLAGS = ["-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl")]
 RESET_TOP     = "tb_beryl_seq_reset"
 RESET_SOURCES = ["rtl/tb_beryl_seq_reset.sv", "rtl/beryl_seq.sv"]
 BENCH_TOP     = "tb_beryl_logic"
-BENCH_SOURCES = ["rtl/tb_beryl_logic.sv", "rtl/beryl_seq.sv", "model/beryl_column.sv"]
+BENCH_SOURCES = ["rtl/tb_beryl_logic.sv", "rtl/beryl_mac.sv", "rtl/beryl_seq.sv", "model/beryl_column.sv"]
 
 # Runs of the bench around the model: name, parameter file, plusargs
 MODEL_RUNS = [

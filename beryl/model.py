@@ -11,7 +11,7 @@ from beryl import InputError
 from beryl.logic import compile_bench
 
 ROOT    = Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/beryl_seq.sv", "model/beryl_column.sv", "model/beryl_column_run.sv"]
+SOURCES = ["rtl/beryl_mac.sv", "rtl/beryl_seq.sv", "model/beryl_column.sv", "model/beryl_column_run.sv"]
 RESULT  = re.compile(r"^conversion (\d+) range (\d) cells (\d+) count (\d+) overflow ([01])$")
 MEMORY  = re.compile(r"^memory (\d+) charge (\S+)$")
 TAU_MIN = 10e-9     # shortest time constant given to the memory charge

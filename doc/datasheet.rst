@@ -29,8 +29,18 @@ in LSB, where 1 LSB is one cell's current, is
 2 Pins
 ======
 
-The pins of the column are listed below. Every digital input is taken by
-the sequencer and reaches the analog blocks through a kit buffer.
+The IP is the cell beryl_mac, in three views with one pin order: SPICE
+(cells/spice/beryl_mac.sp), an xschem symbol (cells/xschem/beryl_mac.sym)
+and a Verilog view (rtl/beryl_mac.sv) whose analog column the real-number
+model fills in simulation. Its symbol is shown below.
+
+.. figure:: img/beryl_mac_symbol.png
+
+   The beryl_mac symbol, with the direction of each pin.
+
+The pins are listed below in that order. Every digital input is taken by
+the sequencer and reaches the analog blocks through a kit buffer, and every
+output leaves through one.
 
 ==========  =========  =====  ==================================================
 Pin         Direction  Width  Function
@@ -119,15 +129,18 @@ top of the range, which OVERFLOW flags.
 5 Characteristics
 =================
 
-The tables below give every row of the sign-off configuration with its
-limit, its typical values, its worst value with the corner and range where
-it fell, its status and its source. Their source is one of the following:
-transistors (leaf cells from their schematics with junction areas and wire
-loads, the mirror core from its extracted layout, capacitance only), the
-real-number model with parameters from block runs at the same corner, the
-sequencer's RTL in Icarus, or the routed sequencer from the stock OpenROAD
-flow. A row marked open is listed with its best figure and its recorded
-attempts in signoff/pending. Stretch rows gate nothing.
+The tables below give every row of the sign-off configurations. Each row
+names the conditions its runs spanned, the source of its figures, its
+lowest and highest value with the corner, range and sample where each fell,
+its mean at tt, its limit and its status. A transistor figure comes from
+the leaf cells' schematics with junction areas, except for the blocks that
+the source names as extracted, which are simulated from their drawn layout
+(capacitance only), and the wires between blocks stay estimated loads. The
+other sources are the real-number model with parameters from block runs at
+the same corner, the sequencer's RTL in Icarus, and the routed sequencer
+from the stock OpenROAD flow. An open row is listed with its best figure
+and its recorded attempts in signoff/pending, and its status gives the
+reason in one line. Stretch rows gate nothing.
 
 .. include:: datasheet_tables.rst
 
@@ -172,6 +185,12 @@ model's plots, which come from the model records of section 6.
 
    Loop gains of the well servo, the V_RWL servo and the dump loop at tt,
    zero cells (stability bench, transistors).
+
+8 Layout
+========
+
+The drawn blocks are shown below, each from the GDS that its Magic script
+writes. Their areas and wiring capacitances are in the rows of section 5.
 
 .. figure:: img/beryl_mirror_core.png
 

@@ -305,8 +305,8 @@ checks it. Where a row stays open, signoff/pending names it.
    * - R36
      - The IP has no top cell with its own pins.
      - function
-     - Not built in this change. Listed in signoff/pending.
-     - none yet
+     - beryl_mac is the IP's top cell in three views with the datasheet's pins in one order: SPICE (cells/spice/beryl_mac.sp, the column, the sequencer through d_cosim and the kit buffers, outputs included), an xschem symbol and a Verilog view (rtl/beryl_mac.sv) whose analog column the real-number model fills. convert, codes and power drive it through its pins, and the model's conversions and the logic bench run under its Verilog view. A pytest compares the pins of the three views.
+     - convert, codes, power, logic, tests/test_top_cell.py
    * - R37
      - A well clamp removes the charge bound but not the right-half-plane zero of the G to RBL path.
      - margin

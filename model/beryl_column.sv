@@ -8,14 +8,20 @@
 `timescale 1ns / 1ps
 
 module beryl_column (
+    inout  wire         iref,
+    inout  wire         vref,
+    input  logic        range64,
+    input  logic [15:0] act,
+    input  logic [15:0] wwl,
+    input  logic        wbl,
+    input  logic        wblb,
     input  logic        clk,
     input  logic        qrst,
     input  logic        rst_int,
     input  logic        integrate,
-    input  logic        range64,
-    input  logic [15:0] act,
-    input  logic [15:0] weight,
-    output logic        dec
+    output logic        dec,
+    inout  wire         vdd,
+    inout  wire         vss
 );
 
     // -----------------------------------------------------------------------
@@ -59,6 +65,8 @@ module beryl_column (
     real q_memory;          // memory charge of the last release
     real i_memory;          // its current at the release
     real t_release;
+
+    logic [15:0] weight = 16'd0;    // stored in the cells
 
     int  cells;
     int  r;
@@ -137,6 +145,18 @@ module beryl_column (
         t_release = 0.0;
         update_bitline();
         i_previous = i_bl;
+    end
+
+    // -----------------------------------------------------------------------
+    // Cells
+    // -----------------------------------------------------------------------
+
+    // A row takes WBL while its write wordline is asserted and the write
+    // bitlines are complementary.
+    always @(wwl or wbl or wblb) begin
+        for (int row = 0; row < 16; row++)
+            if (wwl[row] && wbl != wblb)
+                weight[row] = wbl;
     end
 
     // -----------------------------------------------------------------------

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// beryl_column_run.sv  sequencer and column model, conversions from a file
+// beryl_column_run.sv  the IP's Verilog view, conversions from a file
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -19,43 +19,48 @@ module beryl_column_run;
     logic [15:0] act     = 16'd0;
     logic [15:0] weight  = 16'd0;
 
-    logic        qrst;
-    logic        rst_int;
-    logic        integrate;
-    logic        done;
-    logic        dec;
-    logic        overflow;
-    logic [7:0]  count;
-    logic        range_q;
-    logic [15:0] act_q;
+    logic        wbl     = 1'b0;
+    logic        wblb    = 1'b0;
+    logic [15:0] wwl     = 16'd0;
 
-    beryl_seq sequencer (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (start),
-        .dec       (dec),
-        .qrst      (qrst),
-        .rst_int   (rst_int),
-        .integrate (integrate),
-        .done      (done),
-        .overflow  (overflow),
-        .count     (count),
-        .range_in  (range64),
-        .act_in    (act),
-        .range_q   (range_q),
-        .act_q     (act_q)
+    wire         done;
+    wire         overflow;
+    wire  [7:0]  count;
+    wire         iref;
+    wire         vref;
+    wire         vdd;
+    wire         vss;
+
+    beryl_mac mac (
+        .VDD      (vdd),
+        .VSS      (vss),
+        .IREF     (iref),
+        .VREF     (vref),
+        .RANGE    (range64),
+        .ACT      (act),
+        .WWL      (wwl),
+        .WBL      (wbl),
+        .WBLB     (wblb),
+        .CLK      (clk),
+        .RST_N    (rst_n),
+        .START    (start),
+        .COUNT    (count),
+        .DONE     (done),
+        .OVERFLOW (overflow)
     );
 
-    beryl_column column (
-        .clk       (clk),
-        .qrst      (qrst),
-        .rst_int   (rst_int),
-        .integrate (integrate),
-        .range64   (range_q),
-        .act       (act_q),
-        .weight    (weight),
-        .dec       (dec)
-    );
+    // Rows to 1, then the others to 0, a picosecond each
+    task automatic write_weights(input logic [15:0] word);
+        wbl  = 1'b1;
+        wblb = 1'b0;
+        wwl  = word;
+        #0.001 wwl = 16'd0;
+        wbl  = 1'b0;
+        wblb = 1'b1;
+        #0.001 wwl = ~word;
+        #0.001 wwl = 16'd0;
+        weight = word;
+    endtask
 
     initial begin
         #50;
@@ -100,14 +105,14 @@ module beryl_column_run;
             if (number == 0) begin
                 range64 = next_range[0];
                 act     = next_act[15:0];
-                weight  = next_weight[15:0];
+                write_weights(next_weight[15:0]);
                 #120 rst_n = 1'b1;
                 #60  start = 1'b1;
             end else begin
                 #30;
                 range64 = next_range[0];
                 act     = next_act[15:0];
-                weight  = next_weight[15:0];
+                write_weights(next_weight[15:0]);
                 start   = 1'b1;
             end
             @(posedge clk);
@@ -121,8 +126,8 @@ module beryl_column_run;
             if (!done)
                 $fatal(1, "beryl_column_run: no DONE within %0d clocks", CLOCK_LIMIT);
             $display("conversion %0d range %0d cells %0d count %0d overflow %0d",
-                     number, range_q, column.active_cells(act_q, weight), count, overflow);
-            $display("memory %0d charge %g", number, column.q_memory);
+                     number, mac.range_q, mac.column.active_cells(mac.act_q, weight), count, overflow);
+            $display("memory %0d charge %g", number, mac.column.q_memory);
             number++;
         end
         $fclose(fd);

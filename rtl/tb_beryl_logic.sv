@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// tb_beryl_logic.sv  self-checking bench of beryl_seq around the model
+// tb_beryl_logic.sv  self-checking bench of the IP's logic around the model
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -23,13 +23,22 @@ module tb_beryl_logic;
     logic        range_in = 1'b0;
     logic [15:0] act_in   = 16'd0;
     logic [15:0] weight   = 16'hffff;
+    logic [15:0] wwl      = 16'd0;
+    logic        wbl      = 1'b0;
+    logic        wblb     = 1'b0;
+    wire         done;
+    wire         overflow;
+    wire  [7:0]  count;
+    wire         iref;
+    wire         vref;
+    wire         vdd;
+    wire         vss;
+
+    // inside the top cell
     logic        dec;
     logic        qrst;
     logic        rst_int;
     logic        integrate;
-    logic        done;
-    logic        overflow;
-    logic [7:0]  count;
     logic        range_q;
     logic [15:0] act_q;
 
@@ -51,33 +60,30 @@ module tb_beryl_logic;
     logic [15:0] next_act    = 16'd0;
     bit          chained     = 1'b0;
 
-    beryl_seq sequencer (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (start),
-        .dec       (dec),
-        .range_in  (range_in),
-        .act_in    (act_in),
-        .qrst      (qrst),
-        .rst_int   (rst_int),
-        .integrate (integrate),
-        .done      (done),
-        .overflow  (overflow),
-        .count     (count),
-        .range_q   (range_q),
-        .act_q     (act_q)
+    beryl_mac dut (
+        .VDD      (vdd),
+        .VSS      (vss),
+        .IREF     (iref),
+        .VREF     (vref),
+        .RANGE    (range_in),
+        .ACT      (act_in),
+        .WWL      (wwl),
+        .WBL      (wbl),
+        .WBLB     (wblb),
+        .CLK      (clk),
+        .RST_N    (rst_n),
+        .START    (start),
+        .COUNT    (count),
+        .DONE     (done),
+        .OVERFLOW (overflow)
     );
 
-    beryl_column column (
-        .clk       (clk),
-        .qrst      (qrst),
-        .rst_int   (rst_int),
-        .integrate (integrate),
-        .range64   (range_q),
-        .act       (act_q),
-        .weight    (weight),
-        .dec       (dec)
-    );
+    assign dec       = dut.dec;
+    assign qrst      = dut.qrst;
+    assign rst_int   = dut.rst_int;
+    assign integrate = dut.integrate;
+    assign range_q   = dut.range_q;
+    assign act_q     = dut.act_q;
 
     always #50 clk = ~clk;
 
@@ -110,6 +116,19 @@ module tb_beryl_logic;
         presented_range = range_start;
         presented_act   = act_start;
         capture_armed   = 1'b1;
+    endtask
+
+    // Rows to 1, then the others to 0, a picosecond each
+    task automatic write_weights(input logic [15:0] word);
+        weight = word;
+        wbl    = 1'b1;
+        wblb   = 1'b0;
+        wwl    = word;
+        #0.001 wwl = 16'd0;
+        wbl    = 1'b0;
+        wblb   = 1'b1;
+        #0.001 wwl = ~word;
+        #0.001 wwl = 16'd0;
     endtask
 
     task automatic queue_next(input logic range_start, input logic [15:0] act_start);
@@ -245,7 +264,7 @@ module tb_beryl_logic;
         convert("0 cells after 16", NOT_CLIPPED);
         idle(3);
 
-        weight = 16'ha5c3;
+        write_weights(16'ha5c3);
         idle(1);
         present_start(1'b1, 16'hffff);
         queue_next(1'b0, 16'h3c5a);
@@ -256,7 +275,7 @@ module tb_beryl_logic;
         // random inputs, weights and chaining
         for (int run = 0; run < RANDOM_RUNS; run++) begin
             if (!chained) begin
-                weight = next_word();
+                write_weights(next_word());
                 idle(1);
                 present_start(next_random(), next_word());
             end
@@ -267,19 +286,19 @@ module tb_beryl_logic;
             if (!chain_next)
                 idle(1 + run % 3);
         end
-        weight = 16'hffff;
+        write_weights(16'hffff);
         idle(2);
 
         // comparator latch left set before START, released once INTEGRATE
         // has begun, so the model's own first decision replaces it
-        force column.dec = 1'b1;
+        force dut.column.dec = 1'b1;
         idle(2);
         present_start(1'b0, 16'h00ff);
         fork
             convert("latch set at START", NOT_CLIPPED);
             begin
                 @(posedge integrate);
-                release column.dec;
+                release dut.column.dec;
             end
         join
         idle(2);
@@ -342,6 +361,7 @@ module tb_beryl_logic;
         if (!$value$plusargs("overload=%s", overload))
             overload = "";
 
+        write_weights(weight);
         repeat (3) @(negedge clk);
         check_idle("with RST_N held from power-up");
         rst_n = 1'b1;

@@ -7,16 +7,17 @@ import csv
 import json
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
-from rst_table import indent, table
-
 ROOT     = Path(__file__).resolve().parents[1]
-SOURCES  = {"logic": "RTL in Icarus", "flow": "routed logic, OpenROAD",
-            "beryl_mirror_core": "drawn layout"}
+WIDTH    = 72
+REASON   = 90
+SOURCES  = {"logic": "RTL in Icarus", "flow": "routed logic, OpenROAD"}
 FIGURES  = {"convert.code_error_lsb": "model against transistors",
             "convert.model_code_inl_lsb": "model"}
+RANGES   = {"0": "16 uA", "1": "64 uA"}
 
 
 def rows(path):
@@ -28,18 +29,80 @@ def rows(path):
     return found + table.get("spec", [])
 
 
+def drawn(path):
+    """The cells of a configuration that carry a layout."""
+    table = tomllib.loads(Path(path).read_text())
+    return [cell["name"] for cell in table.get("cell", []) if cell.get("layout")]
+
+
+def pending(path):
+    """The one-line reason of each open item: the first sentence of its row."""
+    reasons = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        key, _, text = line.partition(" ")
+        sentence = re.split(r"(?<=\.)\s", text.strip(), maxsplit=1)[0]
+        if len(sentence) > REASON or not sentence.endswith("."):
+            raise SystemExit(f"datasheet_tables: {key} in {path} does not open with a sentence "
+                             f"of at most {REASON} characters")
+        reasons[key] = sentence
+    return reasons
+
+
 def limit(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}"
+        return f"{row['min']:g} to {row['max']:g}{unit}"
     if "max" in row:
-        return f"at most {row['max']:g}"
+        return f"at most {row['max']:g}{unit}"
     if "min" in row:
-        return f"at least {row['min']:g}"
+        return f"at least {row['min']:g}{unit}"
     return "reported"
 
 
-def source(run, row, entries):
-    """Where a row's figure comes from: the model, the logic, or the transistor netlist."""
+def place(where):
+    """A run's place in words: corner, range, other conditions and sample."""
+    words = []
+    for field in where.split():
+        name, _, value = field.partition("=")
+        if not value:
+            words.append(name)
+        elif name == "range64":
+            words.append(RANGES.get(value.rstrip(".0") or "0", value))
+        elif name == "sample":
+            words.append(f"sample {value}")
+        else:
+            words.append(f"{name} {value}")
+    return ", ".join(words)
+
+
+def condition(entries):
+    """What the row's runs spanned: corners, ranges, other conditions and samples."""
+    corners, ranges, others, samples = [], set(), set(), set()
+    for entry in entries:
+        fields = entry["where"].split()
+        if fields[0] not in corners:
+            corners.append(fields[0])
+        for field in fields[1:]:
+            name, _, value = field.partition("=")
+            if name == "range64":
+                ranges.add(RANGES.get(value.rstrip(".0") or "0", value))
+            elif name == "sample":
+                samples.add(value)
+            else:
+                others.add(f"{name} {value}")
+    parts = [corners[0] if len(corners) == 1 else f"{len(corners)} corners"]
+    if ranges:
+        parts.append(" and ".join(sorted(ranges)) + (" ranges" if len(ranges) > 1 else " range"))
+    parts += sorted(others)
+    if len(samples) > 1:
+        parts.append(f"{len(samples)} samples")
+    return ", ".join(parts)
+
+
+def source(run, row, entries, blocks):
+    """Where a row's figure comes from, and which blocks were extracted for it."""
     figure = row["figure"]
     if entries and all(entry["netlist"] == "layout" for entry in entries):
         return "transistors, extracted layout"
@@ -51,12 +114,13 @@ def source(run, row, entries):
     netlists = sorted((run / "spec" / bench).glob("*/cells.spice"))
     if not netlists:
         raise SystemExit(f"datasheet_tables: no netlist of bench {bench} in {run}")
-    extracted = ["extracted by the project" in path.read_text() for path in netlists]
-    if all(extracted):
-        return "transistors, extracted core"
-    if not any(extracted):
-        return "transistors, schematic"
-    return "transistors, extracted core in part"
+    marked = [set(re.findall(r"^\* (\w+), extracted", path.read_text(), re.MULTILINE)) for path in netlists]
+    extracted = [block for block in blocks if all(block in names for names in marked)]
+    if any(names - set(extracted) for names in marked):
+        raise SystemExit(f"datasheet_tables: bench {bench} extracts blocks in some runs only")
+    if not extracted:
+        return "transistors, schematics"
+    return "transistors, extracted " + ", ".join(block.removeprefix("beryl_") for block in extracted)
 
 
 def values(run):
@@ -67,50 +131,72 @@ def values(run):
     return table
 
 
-def typical(entries, range64=None):
-    """Values at tt in one range, or at tt where a row has no range."""
-    def wanted(where):
-        fields = where.split()
-        if range64 is None:
-            return fields == ["tt"]
-        return fields[0] == "tt" and f"range64={range64}" in fields
-    found = [float(entry["value"]) for entry in entries if wanted(entry["where"])]
-    if not found:
-        return ""
-    return f"{min(found):.4g}" if len(found) == 1 else f"{min(found):.4g} to {max(found):.4g}"
+def typical(entries):
+    """Mean at tt in each range, or at tt where a row has no range."""
+    groups = {}
+    for entry in entries:
+        fields = entry["where"].split()
+        if fields[0] != "tt":
+            continue
+        ranges = [field for field in fields if field.startswith("range64=")]
+        groups.setdefault(place(ranges[0]) if ranges else "", []).append(float(entry["value"]))
+    parts = []
+    for name, found in groups.items():
+        mean = sum(found) / len(found)
+        parts.append(f"{mean:.3g}" + (f" ({name})" if name and len(groups) > 1 else ""))
+    return ", ".join(parts)
 
 
-def report_rows(run, configuration, ranges=(0, 1)):
+def extreme(entries, pick):
+    entry = pick(entries, key=lambda item: float(item["value"]))
+    return f"{float(entry['value']):.3g} ({place(entry['where'])})"
+
+
+def report_rows(run, configuration, reasons):
     report = json.loads((run / "report.json").read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     table = values(run)
+    blocks = drawn(configuration)
+    name = report["name"]
     lines = []
     for row in rows(configuration):
         item = items.get(row["name"])
         entries = table.get(row["name"], [])
-        figure = report["figures"].get("spec." + row["name"])
-        if figure is None or not entries:
-            worst, status = "not measured", "open"
-            missing = re.match(r"(\d+ of \d+ runs) gave no value", item["text"]) if item else None
-            if missing:
-                worst = f"no value in {missing.group(1)}, see signoff/pending"
+        low = extreme(entries, min) if entries else "no value"
+        high = extreme(entries, max) if len(entries) > 1 else ""
+        if "min" not in row and "max" not in row:
+            status = "reported"
+        elif item is None:
+            raise SystemExit(f"datasheet_tables: {run} has no item for row {row['name']}")
+        elif item["status"] == "pass":
+            status = "met"
+        elif "pending" in item:
+            key = f"{name}:spec:{row['name']}"
+            if key not in reasons:
+                raise SystemExit(f"datasheet_tables: open row {key} has no line in signoff/pending")
+            status = "open: " + reasons[key]
         else:
-            worst = f"{figure:.4g}"
-            places = [entry["where"] for entry in entries if float(entry["value"]) == figure]
-            if len(entries) > 1 and places:
-                worst += f" ({places[0]})"
-            if "min" not in row and "max" not in row:
-                status = "reported"
-            elif item is not None:
-                status = "met" if item["status"] == "pass" else ("open" if "pending" in item else "missed")
-            else:
-                inside = row.get("min", -float("inf")) <= figure <= row.get("max", float("inf"))
-                status = "met" if inside else "missed"
+            status = "missed"
+        missing = re.match(r"(\d+ of \d+ runs) gave no value", item["text"]) if item else None
+        if missing:
+            status += f" No value in {missing.group(1)}."
         if row.get("stretch"):
-            status += ", stretch"
-        lines.append([row.get("about", row["name"]), limit(row), row.get("unit", ""),
-                      *[typical(entries, range64) for range64 in ranges], worst, status, source(run, row, entries)])
+            status = "stretch, " + status
+        lines.append([row.get("about", row["name"]), condition(entries) if entries else "",
+                      source(run, row, entries, blocks), low, typical(entries), high, limit(row), status])
     return report["verdict"], lines
+
+
+def list_table(title, header, lines):
+    """A list-table whose cells wrap, so no line is longer than the page."""
+    text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for line in [header] + lines:
+        for index, cell in enumerate(line):
+            wrapped = textwrap.wrap(str(cell), WIDTH) or [""]
+            lead = "   * - " if index == 0 else "     - "
+            text.append((lead + wrapped[0]).rstrip())
+            text += ["       " + part for part in wrapped[1:]]
+    return "\n".join(text)
 
 
 def main():
@@ -120,27 +206,23 @@ def main():
     parser.add_argument("--run", required=True, help="the run that made the reports")
     arguments = parser.parse_args()
     folder = Path(arguments.signoff)
+    reasons = pending(ROOT / "signoff" / "pending")
 
-    header = ["Row", "Limit", "Unit", "tt, 16 uA", "tt, 64 uA", "Worst", "Status", "Source"]
-    column_verdict, column = report_rows(folder / "beryl", ROOT / "signoff" / "beryl.toml")
-    core_verdict, core = report_rows(folder / "beryl_mirror_core", ROOT / "signoff" / "beryl_mirror_core.toml",
-                                     ranges=(None,))
+    header = ["Row", "Condition", "Source", "Min", "Typ (tt)", "Max", "Limit", "Status"]
+    configurations = [ROOT / "signoff" / "beryl.toml"]
+    configurations += [ROOT / "signoff" / f"{block}.toml" for block in drawn(configurations[0])]
+    sections, verdicts = [], []
+    for configuration in configurations:
+        name = configuration.stem
+        verdict, lines = report_rows(folder / name, configuration, reasons)
+        title = "Rows of the column" if name == "beryl" else f"Rows of the drawn block {name}"
+        verdicts.append(f"SIGNOFF {verdict} for {configuration.relative_to(ROOT)}")
+        sections.append(list_table(title, header, lines))
 
-    text = f"""\
-.. Generated by tools/datasheet_tables.py from the sign-off reports; do not edit.
-
-The figures below come from {arguments.run}. Its verdicts were SIGNOFF
-{column_verdict} for the column (signoff/beryl.toml) and SIGNOFF {core_verdict}
-for the drawn mirror core (signoff/beryl_mirror_core.toml).
-
-.. table:: Rows of the column at every corner
-
-{indent(table(header, column))}
-
-.. table:: Rows of the drawn mirror core
-
-{indent(table(header[:3] + ["tt"] + header[5:], core))}
-"""
+    run = textwrap.fill(f"The figures below come from {arguments.run}. Its verdicts were "
+                        + ", ".join(verdicts) + ".", WIDTH + 7)
+    text = "\n\n".join([".. Generated by tools/datasheet_tables.py from the sign-off reports; do not edit.",
+                        run, *sections]) + "\n"
     Path(arguments.output).write_text(text)
 
 

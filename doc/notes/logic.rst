@@ -97,8 +97,9 @@ act_q       0
 5 Co-simulation
 ===============
 
-In ngspice the sequencer runs through d_cosim with one input and one
-output vector, because vlnggen reorders the ports of a wider wrapper. The
+In ngspice the sequencer runs inside the top cell beryl_mac
+(cells/spice/beryl_mac.sp) through d_cosim with one input and one output
+vector, because vlnggen reorders the ports of a wider wrapper. The
 outputs of d_cosim are low at the operating point, so QRST and RST_INT
 leave the wrapper inverted and kit inverters restore them. The column then
 starts held in reset, and the held RANGE and activations start at their
@@ -108,20 +109,20 @@ analog blocks are listed below.
 ==========  ==================  ==================================================
 Bits        Signal              Kit cells to the analog blocks
 ==========  ==================  ==================================================
-in[0]       clk                 input from the bench
-in[1]       rst_n               input from the bench
-in[2]       start               input from the bench
-in[3]       dec                 input from the column, after its buf_2
-in[4]       range_in            input from the bench
-in[20:5]    act_in[15:0]        input from the bench
-out[0]      qrst, inverted      inv_2 in the sequencer include, buf_2 in the column
-out[1]      rst_int, inverted   inv_2 in the sequencer include, buf_2 in the column
+in[0]       clk                 pin CLK
+in[1]       rst_n               pin RST_N
+in[2]       start               pin START
+in[3]       dec                 from the column, after its buf_2
+in[4]       range_in            pin RANGE
+in[20:5]    act_in[15:0]        pins ACT[15:0]
+out[0]      qrst, inverted      inv_2 in the top cell, buf_2 in the column
+out[1]      rst_int, inverted   inv_2 in the top cell, buf_2 in the column
 out[2]      integrate           buf_2 in the column
-out[3]      done                none, read by the bench
-out[11:4]   count[7:0]          none, read by the bench
-out[12]     overflow            none, read by the bench
+out[3]      done                buf_2 in the top cell to pin DONE
+out[11:4]   count[7:0]          buf_2 in the top cell to pins COUNT[7:0]
+out[12]     overflow            buf_2 in the top cell to pin OVERFLOW
 out[13]     range_q             buf_2 in the column
-out[29:14]  act_q[15:0]         buf_2 in the sequencer include
+out[29:14]  act_q[15:0]         buf_2 in the top cell
 ==========  ==================  ==================================================
 
 6 Icarus benches

@@ -37,7 +37,7 @@ build/netlist/%.spice: cells/xschem/%.sch
 # in a folder of its own, so the generated device cells of two blocks never
 # meet.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-DRAWN   := beryl_mirror_core
+DRAWN   := beryl_mirror_core beryl_integrator
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -48,18 +48,20 @@ build/layout/%.gds: layout/%.tcl
 	mv $(@D)/$*/$*.gds $@
 	@test -s $@
 
-# Extraction of the core, with its fingers merged to the schematic's devices
-# so that the benches simulate about 40 devices and not 1 200.
-extract: build/extracted/beryl_mirror_core.merged.spice
+# Extractions of the drawn blocks, with their fingers merged to the
+# schematic's devices, so that the benches simulate about 40 devices and not
+# 1 200 for the core, and 22 transistors and not 215 for the integrator.
+extract: $(DRAWN:%=build/extracted/%.merged.spice)
 
-build/extracted/beryl_mirror_core.merged.spice: build/layout/beryl_mirror_core.gds build/netlist/beryl_mirror_core.spice tools/merge_fingers.py
-	signoff extract signoff/beryl_mirror_core.toml beryl_mirror_core
-	$(PYTHON) tools/merge_fingers.py build/extracted/beryl_mirror_core.spice $@
+build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice tools/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
-# The committed pictures: the core from its GDS, the datasheet's plots from
+# The committed pictures: the drawn blocks from their GDS, the datasheet's plots from
 # the run folders of a whole sign-off run (make check) in build/signoff.
-images: build/layout/beryl_mirror_core.gds
-	$${PYTHON_EXE:-python3} tools/layout_png.py $< doc/img/beryl_mirror_core.png
+images: build/layout/beryl_mirror_core.gds build/layout/beryl_integrator.gds
+	$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/beryl_mirror_core.gds doc/img/beryl_mirror_core.png
+	$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/beryl_integrator.gds doc/img/beryl_integrator.png
 	$(PYTHON) tools/datasheet_plots.py build/signoff/beryl/spec doc/img
 
 # The datasheet's tables, from the reports of the same run. RUN names it.

@@ -11,29 +11,11 @@ T {same as the integrate path} -2200 -246 0 0 0.2 0.2 {}
 T {conducts below 0.5 V at ss_cold; 4x wide, 50 mV at 20 uA, sf_cold} -2200 -86 0 0 0.2 0.2 {}
 T {conducts above 0.5 V at ss_cold, 80 uA; 3x wide with the nfet} -2200 74 0 0 0.2 0.2 {}
 T {Integrating capacitor} -1940 -100 0 0 0.4 0.4 {}
-T {unit} -1715 156 0 0 0.2 0.2 {}
-T {unit} -1545 156 0 0 0.2 0.2 {}
-T {unit} -1375 156 0 0 0.2 0.2 {}
-T {unit} -1205 156 0 0 0.2 0.2 {}
-T {unit} -1035 156 0 0 0.2 0.2 {}
-T {unit} -865 156 0 0 0.2 0.2 {}
-T {unit} -695 156 0 0 0.2 0.2 {}
-T {unit} -525 156 0 0 0.2 0.2 {}
-T {unit} -355 156 0 0 0.2 0.2 {}
-T {unit} -1885 436 0 0 0.2 0.2 {}
-T {unit} -1715 436 0 0 0.2 0.2 {}
-T {unit} -1545 436 0 0 0.2 0.2 {}
-T {unit} -1375 436 0 0 0.2 0.2 {}
-T {unit} -1205 436 0 0 0.2 0.2 {}
-T {unit} -1035 436 0 0 0.2 0.2 {}
-T {unit} -865 436 0 0 0.2 0.2 {}
-T {unit} -695 436 0 0 0.2 0.2 {}
-T {unit} -525 436 0 0 0.2 0.2 {}
-T {unit} -355 436 0 0 0.2 0.2 {}
-T {20 units of 4.08 pF,
-81.6 pF holds the
-packet growth
-under 3 %} -1885 156 0 0 0.2 0.2 {}
+T {89 units of 21.26 x 21.26 um,
+81.70 pF, the unit of the
+common-centroid array with
+C_PK; holds the packet
+growth under 3 %} -1860 156 0 0 0.2 0.2 {}
 T {Packet switches} 0 30 0 0 0.4 0.4 {}
 T {transfer above 0.5 V} 420 110 0 0 0.2 0.2 {}
 T {settles the transfer
@@ -42,7 +24,8 @@ T {top plate precharge,
 back at VSS before the
 bottom plate is let go} 490 446 0 0 0.2 0.2 {}
 T {Packet capacitor} 640 40 0 0 0.4 0.4 {}
-T {1.84 pF, 74.4 counts at 11 cells
+T {two array units, 1.836 pF,
+74.4 counts at 11 cells
 and tt with 16.0 uA into IREF
 and the start offset} 735 330 0 0 0.2 0.2 {}
 T {holds the bottom plate at VSS
@@ -63,8 +46,10 @@ below TAIL, second pole
 with C_INT} 1880 -110 0 0 0.2 0.2 {}
 T {about 80 kOhm, lead zero below
 the crossover with C_INT at 92 pF} 2470 -140 0 0 0.2 0.2 {}
-T {3.6 pF Miller capacitor,
-bottom plate on the low side} 2200 -420 0 0 0.2 0.2 {}
+T {3.64 pF Miller capacitor in two
+halves of 30 x 30 um, the largest
+that the generator draws, bottom
+plate on the low side} 2200 -440 0 0 0.2 0.2 {}
 T {TAIL within 0.14 V
 of VDD at sf_cold} 3110 -220 0 0 0.2 0.2 {}
 T {bulk on VDD lifts
@@ -103,49 +88,6 @@ N -2380 -320 1700 -320 {lab=DUMP}
 N -2380 0 1520 0 {lab=V_INT}
 N -1700 -320 -1700 -420 {lab=DUMP}
 N -1900 90 -1900 0 {lab=V_INT}
-N -1900 150 -1900 220 {lab=VSS}
-N -1730 90 -1730 0 {lab=V_INT}
-N -1730 150 -1730 220 {lab=VSS}
-N -1560 90 -1560 0 {lab=V_INT}
-N -1560 150 -1560 220 {lab=VSS}
-N -1390 90 -1390 0 {lab=V_INT}
-N -1390 150 -1390 220 {lab=VSS}
-N -1220 90 -1220 0 {lab=V_INT}
-N -1220 150 -1220 220 {lab=VSS}
-N -1050 90 -1050 0 {lab=V_INT}
-N -1050 150 -1050 220 {lab=VSS}
-N -880 90 -880 0 {lab=V_INT}
-N -880 150 -880 220 {lab=VSS}
-N -710 90 -710 0 {lab=V_INT}
-N -710 150 -710 220 {lab=VSS}
-N -540 90 -540 0 {lab=V_INT}
-N -540 150 -540 220 {lab=VSS}
-N -370 90 -370 0 {lab=V_INT}
-N -370 150 -370 220 {lab=VSS}
-N -1900 370 -1900 300 {lab=V_INT}
-N -1900 430 -1900 640 {lab=VSS}
-N -1730 370 -1730 300 {lab=V_INT}
-N -1730 430 -1730 640 {lab=VSS}
-N -1560 370 -1560 300 {lab=V_INT}
-N -1560 430 -1560 640 {lab=VSS}
-N -1390 370 -1390 300 {lab=V_INT}
-N -1390 430 -1390 640 {lab=VSS}
-N -1220 370 -1220 300 {lab=V_INT}
-N -1220 430 -1220 640 {lab=VSS}
-N -1050 370 -1050 300 {lab=V_INT}
-N -1050 430 -1050 640 {lab=VSS}
-N -880 370 -880 300 {lab=V_INT}
-N -880 430 -880 640 {lab=VSS}
-N -710 370 -710 300 {lab=V_INT}
-N -710 430 -710 640 {lab=VSS}
-N -540 370 -540 300 {lab=V_INT}
-N -540 430 -540 640 {lab=VSS}
-N -370 370 -370 300 {lab=V_INT}
-N -370 430 -370 640 {lab=VSS}
-N -1900 220 -270 220 {lab=VSS}
-N -270 220 -270 640 {lab=VSS}
-N -2000 0 -2000 300 {lab=V_INT}
-N -2000 300 -370 300 {lab=V_INT}
 N -150 0 -150 -120 {lab=V_INT}
 N 180 0 180 90 {lab=V_INT}
 N 180 150 180 250 {lab=TOP}
@@ -251,32 +193,14 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -2400 -80 0 0 {name=MIN model=nfet_01v8_lvt s
 C {devices/lab_pin.sym} -2260 -80 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -2400 80 0 0 {name=MIP model=pfet_01v8_lvt spiceprefix=X ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0.00604 nrs=0.00604 W=48 L=0.35 nf=12}
 C {devices/lab_pin.sym} -2260 80 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1900 120 0 0 {name=CINT0 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1730 120 0 0 {name=CINT1 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1560 120 0 0 {name=CINT2 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1390 120 0 0 {name=CINT3 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1220 120 0 0 {name=CINT4 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1050 120 0 0 {name=CINT5 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -880 120 0 0 {name=CINT6 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -710 120 0 0 {name=CINT7 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -540 120 0 0 {name=CINT8 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -370 120 0 0 {name=CINT9 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1900 400 0 0 {name=CINT10 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1730 400 0 0 {name=CINT11 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1560 400 0 0 {name=CINT12 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1390 400 0 0 {name=CINT13 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1220 400 0 0 {name=CINT14 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1050 400 0 0 {name=CINT15 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -880 400 0 0 {name=CINT16 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -710 400 0 0 {name=CINT17 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -540 400 0 0 {name=CINT18 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -370 400 0 0 {name=CINT19 model=cap_mim_m3_1 spiceprefix=X W=45 L=45 MF=1}
+N -1900 150 -1900 640 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1900 120 0 0 {name=CINT[88:0] model=cap_mim_m3_1 spiceprefix=X W=21.26 L=21.26 MF=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 120 0 1 {name=MTP model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 W=8 L=0.35 nf=2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 280 0 1 {name=MTN model=nfet_01v8_lvt spiceprefix=X ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 W=16 L=0.15 nf=4}
 C {devices/lab_pin.sym} 80 120 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 280 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 460 420 0 0 {name=MTV model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 W=4 L=0.15 nf=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 290 0 0 {name=CPK model=cap_mim_m3_1 spiceprefix=X W=30.15 L=30.15 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 290 0 0 {name=CPK[1:0] model=cap_mim_m3_1 spiceprefix=X W=21.26 L=21.26 MF=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 560 0 0 {name=MBV model=nfet_01v8 spiceprefix=X ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 W=6 L=0.15 nf=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 330 0 0 {name=MBR model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 W=8 L=0.35 nf=2}
 C {devices/lab_pin.sym} 1340 330 0 1 {name=l7 sig_type=std_logic lab=VDD}
@@ -288,7 +212,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -440 0 0 {name=MU model=pfet_01v8_lvt sp
 C {devices/lab_pin.sym} 1840 -440 0 0 {name=l10 sig_type=std_logic lab=PB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -160 0 1 {name=MS model=nfet_01v8_lvt spiceprefix=X ad=13.92 as=15.08 pd=103 ps=111.5 nrd=0.003021 nrs=0.003021 W=96 L=1 nf=24}
 C {sky130_fd_pr/res_high_po.sym} 2400 -190 2 1 {name=RZ model=res_high_po spiceprefix=X W=0.35 L=76}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -270 2 1 {name=CC model=cap_mim_m3_1 spiceprefix=X W=42.5 L=42.5 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -270 2 1 {name=CC[1:0] model=cap_mim_m3_1 spiceprefix=X W=30 L=30 MF=1}
 C {devices/lab_wire.sym} 2400 -230 0 0 {name=l11 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 2300 -190 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 2560 -160 0 0 {name=l13 sig_type=std_logic lab=A}

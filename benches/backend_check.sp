@@ -15,9 +15,9 @@
 .csparam vhalf = {vdd/2}
 .csparam iin_c = {iin}
 
-* C_INT at this corner, 20 units of 45 x 45 um
-.param cint_side = {45 - 0.025 + tol_m3*1e6}
-.csparam cint = {20*(camimc*cint_side*cint_side + cpmimc*4*cint_side)}
+* C_INT at this corner, 89 units of 21.26 x 21.26 um
+.param cint_side = {21.26 - 0.025 + tol_m3*1e6}
+.csparam cint = {89*(camimc*cint_side*cint_side + cpmimc*4*cint_side)}
 
 * supplies and references
 vdd      vdd     0       {vdd}

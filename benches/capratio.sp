@@ -5,8 +5,10 @@
 * The block is held in the packet's precharge state: TOP on VSS, BOTTOM on
 * VREF, every switch on V_INT open, V_INT at 0.45 V (the level at the end of
 * a transfer at 11 cells). Ideal sources hold every port, so a small signal
-* on one port returns only through the others. C_PK is read as the TOP to
-* BOTTOM capacitance and C_INT as all that V_INT carries to the rest.
+* on one port returns only through the others. Each capacitor is read
+* between the nets of its two plates: C_PK from BOTTOM into TOP, C_INT from
+* V_INT into VSS. The switches' junctions to VSS count in C_INT, those to
+* VDD only in the whole V_INT load, which is printed beside it.
 .param v_int     = 0.45
 .param v_ref     = 0.9
 .param v_rst     = 0.4725
@@ -69,16 +71,16 @@ ac lin 1 $&freq $&freq
 let c_pk = imag(i(vtop)) / (2 * pi * freq)
 set c_pk_text = "$&c_pk"
 
-* C_INT, all that V_INT draws with every other port still
+* C_INT, the current that V_INT drives into VSS, and the whole V_INT load
 alter vbot acmag = 0
 alter vvint acmag = 1
 ac lin 1 $&freq $&freq
 let c_pk = $c_pk_text
-let c_int = -imag(i(vvint)) / (2 * pi * freq)
-let c_int_vss = imag(i(vvss)) / (2 * pi * freq)
+let c_int = imag(i(vvss)) / (2 * pi * freq)
+let c_vint = -imag(i(vvint)) / (2 * pi * freq)
 
-if (c_pk <= 0) or (c_int <= 0)
-  echo "error: no capacitance read, C_PK $&c_pk F, C_INT $&c_int F"
+if (c_pk <= 0) or (c_int <= 0) or (c_vint < c_int)
+  echo "error: no capacitance read, C_PK $&c_pk F, C_INT $&c_int F, V_INT $&c_vint F"
   quit 1
 end
 
@@ -87,10 +89,10 @@ let ratio  = c_pk / c_int
 let ratio_error_pct = 100 * (ratio / design - 1)
 let c_pk_pf = 1e12 * c_pk
 let c_int_pf = 1e12 * c_int
-let c_int_vss_pf = 1e12 * c_int_vss
+let c_vint_pf = 1e12 * c_vint
 echo "c_pk_pf = $&c_pk_pf"
 echo "c_int_pf = $&c_int_pf"
-echo "c_int_vss_pf = $&c_int_vss_pf"
+echo "c_vint_pf = $&c_vint_pf"
 echo "ratio = $&ratio"
 echo "design_ratio = $&design"
 echo "ratio_error_pct = $&ratio_error_pct"

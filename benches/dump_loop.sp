@@ -20,16 +20,10 @@ xint    iout v_int dump sense top bottom vref v_rst nbias
 +       0 vdd vdd 0 vdd 0 0 vdd vdd 0 0 vdd 0
 +       beryl_integrator
 
-* wire loads as in the backend
-cwint   v_int  0 100f
-cwdump  dump   0 150f
-cwtop   top    0 20f
-cwbot   bottom 0 60f
-
 * C_INT lifted to its high MIM corner
 * The kit's corner sets camimc and cpmimc, so the difference to the high
-* corner is added here for the 20 units of 45 x 45 um in beryl_integrator.
-.param cint_extra = {20*((2.231e-15 - camimc)*45*45 + (0.35e-15 - cpmimc)*4*45) + 1e-18}
+* corner is added here for the 89 units of 21.26 x 21.26 um in beryl_integrator.
+.param cint_extra = {89*((2.231e-15 - camimc)*21.26*21.26 + (0.35e-15 - cpmimc)*4*21.26) + 1e-18}
 chigh   v_int  0 {cint_extra}
 
 * loop broken between the dump node and the amplifier input

@@ -87,17 +87,13 @@ xphase  clk_b integrate_b rst_int_b decl
 +       clk_cmp intg intgb dmps dmpsb rsts rstsb topi topib topv botv botrb vdd 0
 +       beryl_phase
 xdec    decl 0 0 vdd vdd dec sky130_fd_sc_hd__buf_2
-cwint   v_int   0 100f
-cwtop   top     0 20f
-cwbottom bottom 0 60f
-cwdump  dump    0 150f
 cwvth   v_th    0 10f
 cwdec   decl    0 10f
 
 * C_INT lifted to its high MIM corner
 * The kit's corner sets camimc and cpmimc, so the difference to the high
-* corner is added here for the 20 units of 45 x 45 um in beryl_integrator.
-.param cint_extra = {20*((2.231e-15 - camimc)*45*45 + (0.35e-15 - cpmimc)*4*45) + 1e-18}
+* corner is added here for the 89 units of 21.26 x 21.26 um in beryl_integrator.
+.param cint_extra = {89*((2.231e-15 - camimc)*21.26*21.26 + (0.35e-15 - cpmimc)*4*21.26) + 1e-18}
 chigh   v_int   0 {cint_extra}
 
 * ---------------------------------------------------------------------------

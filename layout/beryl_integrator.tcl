@@ -14,12 +14,12 @@ load beryl_integrator -force
 
 set UNIT     21.26
 set CCSIDE   30.0
-set CCOV     20
+set CCOV     1
 
 # Magic counts metal4 over a MIM as coupling to its metal3 plate, although
 # the top plate lies between them. A full-cover contact adds about 4 % of
-# the unit that way, so the top plate contact is a central strip of a fifth
-# of the unit, which the V_INT straps continue.
+# the unit that way, so each top plate has one column of contacts, and the
+# straps that join the plates run in the gaps between them.
 set PX       24.4
 set PY       23.0
 set CHANNEL  10.0
@@ -435,7 +435,7 @@ for {set r 0} {$r < $ROWS} {incr r} {
             rect m3 [expr {$x + 1.0}] [expr {[uy [expr {$r + 1}]] + 10.8}] [expr {$x + 7.0}] [expr {$y - 10.8}]
         }
         if {[kind $r $c] eq "D"} {
-            rect m4 [expr {$x + 0.2}] [expr {$y - 1.0}] [expr {$x + 11.1}] [expr {$y + 1.0}]
+            rect m4 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 11.1}] [expr {$y + 1.0}]
         }
     }
 }
@@ -445,21 +445,17 @@ for {set r 0} {$r < $ROWS} {incr r} {
 # ---------------------------------------------------------------------------
 # Top plates join down each column on metal4 and across the array on two
 # metal5 straps, one above and one below the C_PK row. A C_PK unit breaks
-# its column's strap. V_INT leaves the lower strap on the left and jogs up to
+# its column. V_INT leaves the lower strap on the left and jogs up to
 # its track.
 
-set SX1 -1.78
-set SX2  0.32
+set SX1 -1.43
+set SX2 -0.03
 for {set c 1} {$c < $COLS - 1} {incr c} {
-    set spans [list [list 1 [expr {$ROWS - 2}]]]
-    for {set r 1} {$r < $ROWS - 1} {incr r} {
-        if {[kind $r $c] eq "P"} {
-            set spans [list [list 1 [expr {$r - 1}]] [list [expr {$r + 1}] [expr {$ROWS - 2}]]]
-        }
-    }
-    foreach span $spans {
-        lassign $span from to
-        rect m4 [expr {[ux $c] + $SX1}] [uy $to] [expr {[ux $c] + $SX2}] [uy $from]
+    set x [ux $c]
+    for {set r 1} {$r < $ROWS - 2} {incr r} {
+        set next [expr {$r + 1}]
+        if {[kind $r $c] eq "P" || [kind $next $c] eq "P"} { continue }
+        rect m4 [expr {$x + $SX1}] [expr {[uy $next] + 10.2}] [expr {$x + $SX2}] [expr {[uy $r] - 10.2}]
     }
 }
 
@@ -492,7 +488,7 @@ for {set c 0} {$c < $COLS} {incr c} {
     if {[kind 4 $c] ne "P"} { continue }
     set x [ux $c]
     set y [uy 4]
-    rect m4 [expr {$x + $SX1}] [expr {$ytop - 0.65}] [expr {$x + $SX2}] $y
+    rect m4 [expr {$x + $SX1}] [expr {$ytop - 0.65}] [expr {$x + $SX2}] [expr {$y - 10.2}]
     via4 [expr {$x - 0.73}] $ytop
     rect m4 [expr {$x + 11.06}] [expr {$ybottom}] [expr {$x + 11.54}] [expr {$y - 10.0}]
     via4 [expr {$x + 11.3}] $ybottom

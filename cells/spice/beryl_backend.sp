@@ -18,14 +18,10 @@ xphase   CLK INTEGRATE RST_INT DECL
 xdec     DECL VSS VSS VDD VDD DEC sky130_fd_sc_hd__buf_2
 
 * wire loads
-* The MIM model has no bottom-plate parasitic, so the met3 plates of C_PK
-* (894 um2, on BOTTOM) and of the Miller capacitor (1806 um2, on DUMP) are
-* added here. C_INT has its met3 plate on VSS, where it loads nothing, and
-* V_INT carries the routing around its 40 500 um2.
-cwint    V_INT  VSS  100f
-cwtop    TOP    VSS  20f
-cwbottom BOTTOM VSS  60f
-cwdump   DUMP   VSS  150f
+* The integrator is drawn, so its plates and its own routing come with its
+* extraction. What stays here is wiring between blocks, estimated until the
+* column's top level is drawn: the V_TH tap to the comparator and the
+* latched decision to its buffer.
 cwvth    V_TH   VSS  10f
 cwdec    DECL   VSS  10f
 

@@ -31,9 +31,10 @@ C_INT              Hand model  Loop model     First cut scaled Code INL
 72.2 pF, low MIM   1.8 %       1.7 %          2.6 %            0.11 LSB
 =================  ==========  =============  ===============  ============
 
-C_INT is 20 units of cap_mim_m3_1, 45 x 45 um (40 500 um2), each drawn as
-its own instance. The bottom plates are on VSS, so their parasitic loads
-nothing.
+C_INT was sized as 20 units of cap_mim_m3_1, 45 x 45 um (40 500 um2), each
+its own instance. The drawn block holds it as 89 units of 21.26 x 21.26 um,
+the unit that C_PK shares (design note: Integrator layout). The bottom
+plates are on VSS, so their parasitic loads nothing.
 
 The packet deck (backend_check with a Norton source of 4 and 20 uA in
 place of the mirror, schematic, C_PK of 29.9 x 29.9 um) measured the mean

@@ -14,18 +14,18 @@ load beryl_integrator -force
 
 set UNIT     21.26
 set CCSIDE   30.0
-set CCOV     1
-
-# Magic counts metal4 over a MIM as coupling to its metal3 plate, although
-# the top plate lies between them. A full-cover contact adds about 4 % of
-# the unit that way, so each top plate has one column of contacts, and the
-# straps that join the plates run in the gaps between them.
 set PX       24.4
 set PY       23.0
 set CHANNEL  10.0
 set PITCH    0.9
 set TRACKW   0.4
 set GAP      1.0
+
+# Magic counts metal4 over a MIM as coupling to its metal3 plate, although
+# the top plate lies between them. A full-cover contact adds about 4 % of
+# the unit that way, so each top plate has one column of contacts, and the
+# straps that join the plates run in the gaps between them.
+set CCOV     1
 
 # ---------------------------------------------------------------------------
 # Capacitor array
@@ -165,6 +165,8 @@ proc land {net x} {
     via2 $x [track $net]
 }
 
+# Finger pitch of the generated devices. Short channels stagger their gate
+# contacts, which widens the pitch to 0.48 um.
 proc pitch {l nf} {
     if {$l < 0.3} { return [expr {$nf > 1 ? 0.48 : 0.44}] }
     return [expr {$l + 0.29}]
@@ -173,7 +175,7 @@ proc pitch {l nf} {
 # A MOS device centred at (cx, cy). Even columns join a metal2 bar above the
 # centre line and odd columns one below it. Both gate bars run out to the
 # right. Devices above the channel reach it on metal3 going down, devices
-# below it on metal4 going up. Returns the right edge of the device's wiring.
+# below it on metal4 going up.
 proc mos {spec cx cy side} {
     lassign $spec name model w l nf even odd gate
     set fw [expr {double($w) / $nf}]
@@ -198,7 +200,6 @@ proc mos {spec cx cy side} {
         rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
     set lasteven [expr {$first + ($nf - $nf % 2) * $p}]
-    set lastodd  [expr {$first + ($nf - 1 + $nf % 2) * $p}]
     rect m2 [expr {$xs - 0.2}] [expr {$sy - 0.25}] [expr {$lasteven + 0.2}] [expr {$sy + 0.25}]
     rect m2 [expr {$first + $p - 0.2}] [expr {$dy - 0.25}] [expr {$xd + 0.2}] [expr {$dy + 0.25}]
 
@@ -236,7 +237,6 @@ proc mos {spec cx cy side} {
         via3 $xg [track $gate]
         land $gate $xg
     }
-    return [expr {$xg + 0.3}]
 }
 
 # Tap strip on metal1: n-tap (nsd, nsc) or p-tap (psd, psc)

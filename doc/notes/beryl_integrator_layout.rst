@@ -142,17 +142,39 @@ benches, whose high-corner C_INT term now counts 89 units of 21.26 um.
 
 The packet deck and one conversion were run at tt in the 16 uA range
 before the change (commit e7cd39d, every block but the core from its
-schematic) and after it (the integrator and the core extracted).
+schematic, with the wire load estimates) and after it (the integrator and
+the core extracted). The table lists their figures.
 
-=====================  ============================  ============================
-Figure                 Before                        After
-=====================  ============================  ============================
-Packet charge          2.490 pC                      2.519 pC (+1.16 %)
-C_INT (packet deck)    82.01 pF                      82.62 pF (+0.74 %)
-Release error          +1.81 mV                      +1.84 mV
-COUNT and code         CONVERT_BEFORE                CONVERT_AFTER
-=====================  ============================  ============================
+=====================  ===============  ====================
+Figure                 Before           After
+=====================  ===============  ====================
+Packet charge          2.490 pC         2.519 pC (+1.16 %)
+C_INT (packet deck)    82.01 pF         82.62 pF (+0.74 %)
+COUNT                  74               73
+Code                   10.8 LSB         10.6 LSB
+Model's code           10.8 LSB         10.8 LSB
+Release error          +0.78 mV         +0.86 mV
+V_INT peak             0.522 V          0.522 V
+Plate forward bias     0.198 V          0.242 V
+=====================  ===============  ====================
 
 The commands were `signoff sim signoff/beryl.toml packet --corner tt -j 1`
 and `signoff sim signoff/beryl.toml convert --corner tt --at range64=0 -j
-1`. CONVERT_NOTE
+1`. The code fell by one count, 0.2 LSB, because the packet grew by
+1.16 %, which takes 0.86 count off the design centre of 74.4. C_PK's two
+units are 0.1 % smaller than the one unit before. The growth comes from
+the extracted wiring of TOP and BOTTOM: 16.6 fF from TOP to BOTTOM, which
+the packet charges across VREF + V_A as it does C_PK (0.9 %), 36 fF from
+TOP to VSS and V_INT, charged to V_A, in place of the 20 fF estimate
+(0.3 %), and 4.5 fF from BOTTOM to V_INT, which carries BOTTOM's fall onto
+V_INT (0.2 %). COUNT 73
+is the lowest count inside main_tt (10.5 to 11.5 LSB at tt). The larger
+undershoot of BOTTOM below VSS comes with BOTTOM's lighter load, 51 fF
+extracted against the 60 fF estimate.
+
+The stability bench on the same netlists (`signoff sim signoff/beryl.toml
+stability --corner tt --at range64=0 -j 1`) gave the dump loop 74.7 degrees
+at 4 uA and 79.8 degrees at 20 uA, with the bench's worst loop at 66.6
+degrees (the cascode bias). The last figures in the design note on the
+integrator's sizing, from the schematic on commit 9d4d7de, were 76.3 and
+81.8 degrees.

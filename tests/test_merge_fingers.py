@@ -63,6 +63,17 @@ def test_other_lines_kept(tmp_path):
     assert lines[-1] == ".ends cell"
 
 
+def test_shorted_mim_dropped(tmp_path):
+    source = tmp_path / "mim.spice"
+    source.write_text(".subckt c A VSS\n"
+                      "X0 A VSS sky130_fd_pr__cap_mim_m3_1 l=21.26 w=21.26\n"
+                      "X1 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=21.26 w=21.26\n"
+                      "X2 A A sky130_fd_pr__res_high_po_0p35 l=76\n"
+                      ".ends c\n")
+    found = devices(merged(tmp_path, source))
+    assert set(found) == {"X0", "X2"}
+
+
 def test_garbled_size_fails(tmp_path):
     source = tmp_path / "bad.spice"
     source.write_text(".subckt c A G\nX0 A G A A pmos ad=1 pd=4 as=1 ps=4 w=ten l=1\n.ends c\n")

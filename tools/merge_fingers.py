@@ -7,7 +7,8 @@
 Magic writes every finger as a device of its own. Fingers with the same gate,
 body, model and length, between the same two nets, become one device whose
 width, junction areas and perimeters are the sums and whose nf is the count,
-which is how the schematic draws them. Every other line is kept as it is.
+which is how the schematic draws them. Dummy MIM units with both plates on
+one net are dropped, as LVS drops them. Every other line is kept as it is.
 """
 
 import argparse
@@ -15,6 +16,7 @@ import sys
 from pathlib import Path
 
 SIZES = ("ad", "as", "pd", "ps", "w")
+MIMS  = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 
 
 class NetlistError(Exception):
@@ -55,6 +57,8 @@ def merge(text, source="netlist"):
     out, groups = [], {}
     for number_, line in enumerate(text.splitlines(), 1):
         words = line.split()
+        if len(words) >= 4 and words[0][0] in "Xx" and words[3] in MIMS and words[1] == words[2]:
+            continue
         device = parse_mos(words, f"{source}:{number_}") if words and words[0][0] in "Xx" else None
         if device is None:
             out.append(line)

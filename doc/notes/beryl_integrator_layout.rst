@@ -131,9 +131,11 @@ the remainder of the block's bounding box.
 Magic extracts 215 transistor fingers, 137 MIM units (44 of them dummies
 with both plates on VSS), RZ and 125 wiring capacitors. `make extract`
 merges the fingers of each transistor back into one device with
-tools/merge_fingers.py, as for the mirror core, which leaves the 20
-transistors of the sheet, and signoff simulates that netlist wherever the
-column uses the integrator. The block's own wire loads (V_INT, TOP, BOTTOM
+tools/merge_fingers.py, as for the mirror core, and drops the dummies,
+which leaves the sheet's 20 transistors, 93 MIM units and RZ with the
+wiring capacitors. signoff simulates that netlist wherever the column uses
+the integrator. The packet deck gives the same packet charge and C_INT
+with and without the dummies in the netlist. The block's own wire loads (V_INT, TOP, BOTTOM
 and DUMP) are gone from beryl_backend and from the stability and dump loop
 benches, whose high-corner C_INT term now counts 89 units of 21.26 um.
 

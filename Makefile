@@ -50,7 +50,7 @@ build/layout/%.gds: layout/%.tcl
 
 # Extractions of the drawn blocks, with their fingers merged to the
 # schematic's devices, so that the benches simulate about 40 devices and not
-# 1 200 for the core, and 22 transistors and not 215 for the integrator.
+# 1 200 for the core, and 20 transistors and not 215 for the integrator.
 extract: $(DRAWN:%=build/extracted/%.merged.spice)
 
 build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice tools/merge_fingers.py

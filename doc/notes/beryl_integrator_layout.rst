@@ -47,8 +47,8 @@ its tap strip. The switches on V_INT, TOP and BOTTOM are placed next to the
 array, so those tracks are short, and the dump loop amplifier and its bias
 further left. Every device terminal reaches its track on a vertical wire,
 metal3 from above and metal4 from below. The Miller capacitor is two
-30 x 30 um units (the generator draws no larger side) at the far left, with
-the lead-zero resistor RZ upright between them and the block. Every port
+30 x 30 um units (the generator draws no larger side) at the far left, and
+the lead-zero resistor RZ stands upright between it and the block. Every port
 is labelled on its metal2 track.
 
 2 Sheet
@@ -56,8 +56,10 @@ is labelled on its metal2 track.
 
 The sheet follows the drawing. C_INT is the bus instance CINT[88:0] and
 C_PK is CPK[1:0], both of the array unit, and CC is CC[1:0] of 30 x 30 um,
-so every unit has its own mismatch draw. The values below follow the
-kit's model of cap_mim_m3_1 at its three MIM corners.
+so every unit has its own mismatch draw. The unit is half of the former
+C_PK, trimmed so that two units and 89 units stay within 0.5 % of the
+former C_PK and C_INT at tt. The values below follow the kit's model of
+cap_mim_m3_1 at its three MIM corners.
 
 =============  ==================  ==================  =================
 MIM corner     C_INT, 89 units     C_PK, 2 units       Ratio
@@ -112,7 +114,7 @@ The figures of that run are listed below.
      - -0.10 to -0.15 %
      - schematic (capratio with --schematic)
 
-On the schematic the error is the switches' junctions on V_INT. The
+On the schematic the error is the switches' junctions from V_INT to VSS. The
 extraction adds V_INT's wiring and the metal4 of the contact columns to
 C_INT, and slightly more to C_PK, whose units also carry TOP's wiring.
 
@@ -135,9 +137,10 @@ tools/merge_fingers.py, as for the mirror core, and drops the dummies,
 which leaves the sheet's 20 transistors, 93 MIM units and RZ with the
 wiring capacitors. signoff simulates that netlist wherever the column uses
 the integrator. The packet deck gives the same packet charge and C_INT
-with and without the dummies in the netlist. The block's own wire loads (V_INT, TOP, BOTTOM
-and DUMP) are gone from beryl_backend and from the stability and dump loop
-benches, whose high-corner C_INT term now counts 89 units of 21.26 um.
+with and without the dummies in the netlist. The block's own wire loads
+(V_INT, TOP, BOTTOM and DUMP) are gone from beryl_backend and from the
+stability and dump loop benches, whose high-corner C_INT term now counts
+89 units of 21.26 um.
 
 5 Column figures
 ================
@@ -169,10 +172,10 @@ the extracted wiring of TOP and BOTTOM: 16.6 fF from TOP to BOTTOM, which
 the packet charges across VREF + V_A as it does C_PK (0.9 %), 36 fF from
 TOP to VSS and V_INT, charged to V_A, in place of the 20 fF estimate
 (0.3 %), and 4.5 fF from BOTTOM to V_INT, which carries BOTTOM's fall onto
-V_INT (0.2 %). COUNT 73
-is the lowest count inside main_tt (10.5 to 11.5 LSB at tt). The larger
-undershoot of BOTTOM below VSS comes with BOTTOM's lighter load, 51 fF
-extracted against the 60 fF estimate.
+V_INT (0.2 %). COUNT 73 is the lowest count inside main_tt (10.5 to
+11.5 LSB at tt). BOTTOM also dips 44 mV further below VSS than before. Its
+extracted load is 51 fF against the 60 fF estimate, and the cause was not
+traced further.
 
 The stability bench on the same netlists (`signoff sim signoff/beryl.toml
 stability --corner tt --at range64=0 -j 1`) gave the dump loop 74.7 degrees

@@ -127,7 +127,7 @@ dummy ring and the gaps the rest. The transistors, CC and RZ take 187 x
 87 um beside it, and the empty area above and below them makes up most of
 the remainder of the block's bounding box. The transistors sit level with
 the array's channel, so TOP and BOTTOM run straight to their switches.
-Below the array the block would save about a fifth of the area, but both
+Below the array the block would save some 10 to 20 % of the area, but both
 lines would then run down the array's side as well.
 
 4 Simulation of the extraction

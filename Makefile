@@ -42,7 +42,7 @@ build/netlist/beryl_mirror_core.spice: cells/xschem/beryl_mirror_half.sch cells/
 # in a folder of its own, so the generated device cells of two blocks never
 # meet.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-DRAWN   := beryl_mirror_core
+DRAWN   := beryl_mirror_core beryl_integrator
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -53,13 +53,14 @@ build/layout/%.gds: layout/%.tcl
 	mv $(@D)/$*/$*.gds $@
 	@test -s $@
 
-# Extraction of the core, with its fingers merged to the schematic's devices
-# so that the benches simulate about 40 devices and not 1 200.
-extract: build/extracted/beryl_mirror_core.merged.spice
+# Extractions of the drawn blocks, with their fingers merged to the
+# schematic's devices, so that the benches simulate about 40 devices and not
+# 1 200 for the core, and 20 transistors and not 215 for the integrator.
+extract: $(DRAWN:%=build/extracted/%.merged.spice)
 
-build/extracted/beryl_mirror_core.merged.spice: build/layout/beryl_mirror_core.gds build/netlist/beryl_mirror_core.spice tools/merge_fingers.py
-	signoff extract signoff/beryl_mirror_core.toml beryl_mirror_core
-	$(PYTHON) tools/merge_fingers.py build/extracted/beryl_mirror_core.spice $@
+build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice tools/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # The committed pictures: each drawn block from its GDS, the top cell's
 # symbol, and the datasheet's plots from the run folders of a whole sign-off

@@ -52,12 +52,15 @@ XMS3a RBL VDD SM3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.5
 XMS3b SM3 VRWL VSS VSS sky130_fd_pr__nfet_01v8 L=6.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Wire loads
-* Estimated at 0.15 fF/um of metal: RBL runs 20 ports at 6 um pitch plus
-* 100 um to the mirror, VRWL 100 um along the drivers plus 150 um from the
-* replica, WBL and WBLB the column height plus 50 um to the pins.
-Cw_rbl   RBL  VSS 40f
-Cw_vrwl  VRWL VSS 40f
-Cw_wbl   WBL  VSS 25f
-Cw_wblb  WBLB VSS 25f
+* The cell is drawn at 3.1 um pitch, and its share of RBL, WBL and WBLB is
+* in its extraction. The wires outside the cells stay estimates at
+* 0.15 fF/um of metal until the array is drawn: RBL past the four standing
+* ports (12 um) and 100 um to the mirror, VRWL along the 16 drivers and the
+* standing ports (62 um) and 150 um from the replica, WBL and WBLB 50 um to
+* the pins.
+Cw_rbl   RBL  VSS 17f
+Cw_vrwl  VRWL VSS 32f
+Cw_wbl   WBL  VSS 7.5f
+Cw_wblb  WBLB VSS 7.5f
 
 .ends beryl_array

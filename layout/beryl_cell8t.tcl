@@ -23,17 +23,21 @@ set LUNIT  6.5
 # ---------------------------------------------------------------------------
 
 set ENDCAP   0.13
+set DIFFEXT  0.29
 set WELLENC  0.18
+set NWGAP    0.34
 set STRIP    0.145
+set CONT     0.17
 set PCGAP    0.275
 set PCGAPP   0.32
 set PCHALF   0.165
 set LIW      0.17
-set MCON     0.17
 set TRACKW   0.26
 set RAILW    0.30
 set TAPW     0.29
 set TAPH     0.41
+set TAPGAP   0.27
+set LVTGAP   0.50
 
 # ---------------------------------------------------------------------------
 # Floor plan
@@ -53,10 +57,9 @@ set YDROP  1.76
 
 # Device pitches: a li riser between two devices, or two devices whose
 # facing strips meet above them
-set HALF   [expr {$LMIN / 2 + 0.29}]
+set HALF   [expr {$LMIN / 2 + $DIFFEXT}]
 set RISER  1.15
 set PAIR   1.00
-set NWGAP  0.34
 
 set XMA1   0.60
 set XMN1   [expr {$XMA1 + $RISER}]
@@ -67,8 +70,8 @@ set XMP2   [expr {$WELLX1 + $WELLENC + $HALF}]
 set XMP1   [expr {$XMP2 + $PAIR}]
 set WELLX2 [expr {$XMP1 + $HALF + $WELLENC}]
 set XMR1   [expr {$WELLX2 + $NWGAP + $HALF + 0.01}]
-set XMR2   [expr {$XMR1 + $HALF + 0.50 + $LUNIT / 2 + 0.29}]
-set WIDTH  [expr {$XMR2 + $LUNIT / 2 + 0.29 + 0.25}]
+set XMR2   [expr {$XMR1 + $HALF + $LVTGAP + $LUNIT / 2 + $DIFFEXT}]
+set WIDTH  [expr {$XMR2 + $LUNIT / 2 + $DIFFEXT + 0.25}]
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
@@ -87,9 +90,9 @@ proc square {layer x y half} {
 # generator's box starts at the poly end cap, or for a pfet at the well
 # around it.
 proc device {name model w l x y args} {
-    global ENDCAP WELLENC
+    global ENDCAP DIFFEXT WELLENC
     set margin [expr {[string match *pfet* $model] ? $WELLENC : 0.0}]
-    set left   [expr {$x - $l / 2 - 0.29 - $margin}]
+    set left   [expr {$x - $l / 2 - $DIFFEXT - $margin}]
     set bottom [expr {$y - $ENDCAP - $margin}]
     box ${left}um ${bottom}um ${left}um ${bottom}um
     magic::gencell sky130::$model $name w $w l $l nf 1 guard 0 topc 0 botc 0 \
@@ -101,11 +104,11 @@ proc strip {x l side} { global STRIP; expr {$x + $side * ($l / 2 + $STRIP)} }
 
 # Poly contact at (x, y) on a gate column, poly run from the gate end
 proc gatecontact {x y from} {
-    global PCHALF
-    rect poly [expr {$x - 0.075}] [expr {min($y, $from)}] [expr {$x + 0.075}] [expr {max($y, $from)}]
+    global PCHALF CONT LMIN
+    rect poly [expr {$x - $LMIN / 2}] [expr {min($y, $from)}] [expr {$x + $LMIN / 2}] [expr {max($y, $from)}]
     square poly $x $y $PCHALF
-    square pc $x $y 0.085
-    rect li [expr {$x - $PCHALF}] [expr {$y - 0.085}] [expr {$x + $PCHALF}] [expr {$y + 0.085}]
+    square pc $x $y [expr {$CONT / 2}]
+    rect li [expr {$x - $PCHALF}] [expr {$y - $CONT / 2}] [expr {$x + $PCHALF}] [expr {$y + $CONT / 2}]
 }
 
 proc lirun {x y1 y2} {
@@ -121,12 +124,14 @@ proc libridge {x1 x2 y} {
 # Contact to metal1, on a li pad along a riser or, with "across", along a
 # gate contact
 proc mcon {x y {along "up"}} {
+    global CONT PCHALF
+    set c [expr {$CONT / 2}]
     if {$along eq "up"} {
-        rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+        rect li [expr {$x - $c}] [expr {$y - $PCHALF}] [expr {$x + $c}] [expr {$y + $PCHALF}]
     } else {
-        rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+        rect li [expr {$x - $PCHALF}] [expr {$y - $c}] [expr {$x + $PCHALF}] [expr {$y + $c}]
     }
-    square mcon $x $y 0.085
+    square mcon $x $y $c
     rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
@@ -138,12 +143,12 @@ proc via1 {x y} {
 }
 
 proc tap {layer contact x y} {
-    global TAPW TAPH
+    global TAPW TAPH CONT
     rect $layer [expr {$x - $TAPW / 2}] [expr {$y - $TAPH / 2}] [expr {$x + $TAPW / 2}] [expr {$y + $TAPH / 2}]
-    square $contact $x $y 0.085
+    square $contact $x $y [expr {$CONT / 2}]
 }
 
-proc track {net y x1 x2} {
+proc track {y x1 x2} {
     global TRACKW
     rect m1 $x1 [expr {$y - $TRACKW / 2}] $x2 [expr {$y + $TRACKW / 2}]
 }
@@ -225,8 +230,8 @@ libridge $riser [strip $XMP2 $LMIN -1] $ydiff
 lirun $riser $ydiff $YQB
 mcon $riser $YQB
 
-track Q  $YQ  [expr {($XMA1 + $XMN1) / 2 - 0.2}] [expr {$XMR1 + 0.2}]
-track QB $YQB [expr {$XMN1 - 0.2}] [expr {$XMP1 + 0.2}]
+track $YQ  [expr {($XMA1 + $XMN1) / 2 - 0.2}] [expr {$XMR1 + 0.2}]
+track $YQB [expr {$XMN1 - 0.2}] [expr {$XMP1 + 0.2}]
 
 # ---------------------------------------------------------------------------
 # Supplies and taps
@@ -238,15 +243,15 @@ set ytap [expr {$YVSS - 0.1}]
 libridge [strip $XMN1 $LMIN 1] [strip $XMN2 $LMIN -1] $ydiff
 lirun $xtap $ydiff $ytap
 tap psd psc $xtap $ytap
-lirun $xtap $ytap [expr {$ytap - 0.165}]
+lirun $xtap $ytap [expr {$ytap - $PCHALF}]
 mcon $xtap $YVSS
 set xvss [strip $XMR2 $LUNIT 1]
 mcon $xvss $YVSS
-track VSS $YVSS [expr {$xtap - 0.2}] [expr {$xvss + 0.2}]
+track $YVSS [expr {$xtap - 0.2}] [expr {$xvss + 0.2}]
 
 # VDD: both pfet sources over the well tap above them
 set xntap [expr {($XMP2 + $XMP1) / 2}]
-set yntap [expr {$YPULL + $WPULL + 0.27 + $TAPH / 2}]
+set yntap [expr {$YPULL + $WPULL + $TAPGAP + $TAPH / 2}]
 tap nsd nsc $xntap $yntap
 set a [strip $XMP2 $LMIN 1]
 set b [strip $XMP1 $LMIN -1]
@@ -273,8 +278,8 @@ foreach x [list $xwbl $xwblb $xvdd $xrbl] {
 via1 $xtap $YVSS
 rail $xtap
 
-track WWL $YWWL 0 $WIDTH
-track RWL $YRWL 0 $WIDTH
+track $YWWL 0 $WIDTH
+track $YRWL 0 $WIDTH
 
 # ---------------------------------------------------------------------------
 # Ports

@@ -42,7 +42,7 @@ build/netlist/beryl_mirror_core.spice: cells/xschem/beryl_mirror_half.sch cells/
 # in a folder of its own, so the generated device cells of two blocks never
 # meet.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-DRAWN   := beryl_mirror_core beryl_integrator
+DRAWN   := beryl_mirror_core beryl_integrator beryl_cell8t
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -53,10 +53,14 @@ build/layout/%.gds: layout/%.tcl
 	mv $(@D)/$*/$*.gds $@
 	@test -s $@
 
-# Extractions of the drawn blocks, with their fingers merged to the
+# Extractions of the drawn blocks with many fingers, merged to the
 # schematic's devices, so that the benches simulate about 40 devices and not
-# 1 200 for the core, and 20 transistors and not 215 for the integrator.
-extract: $(DRAWN:%=build/extracted/%.merged.spice)
+# 1 200 for the core, and 20 transistors and not 215 for the integrator. The
+# cell's extraction has the schematic's devices and is used as signoff makes
+# it.
+MERGED  := beryl_mirror_core beryl_integrator
+
+extract: $(MERGED:%=build/extracted/%.merged.spice)
 
 build/extracted/%.merged.spice: build/layout/%.gds build/netlist/%.spice tools/merge_fingers.py
 	signoff extract signoff/$*.toml $*

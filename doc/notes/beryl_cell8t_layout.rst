@@ -108,53 +108,55 @@ kit's KLayout deck with its front-end, back-end and grid checks.
 3 Read current
 ==============
 
-The cell8t bench writes a 0 and then a 1 through WWL, WBL and WBLB, holds
-RBL at V_F = 0.18 V below VDD, and drives RWL from the replica's schematic,
-fed an ideal 16 uA in the 16 uA range. The replica settles before the
-readings, which are averaged over 5.5 to 6 us and agree with those of 4.5
-to 5 us. The row cell_unit_current holds the error against IREF/16 to the
-plan's systematic budget of the unit current, 0.5 %. The figures below come
-from the same run, with the extracted cell and the replica's schematic.
+The cell8t bench writes a 0 and then a 1 through WWL, WBL and WBLB and
+holds RBL at V_F = 0.18 V below VDD. One replica read port, with the
+replica's own devices and its drain also at V_F below VDD, sinks exactly
+IREF/16 through an ideal loop that integrates its current error on 1 pF,
+and that loop's output is V_RWL, which drives the cell's RWL. The row
+cell_unit_current holds the cell's current against IREF/16 to the plan's
+systematic budget of the unit current, 0.5 %, so it reads the drawn cell
+alone. The readings are averaged over 5.5 to 6 us and agree with those of
+4.5 to 5 us.
+
+The figures below come from `signoff run signoff/beryl_cell8t.toml`, with
+the extracted cell. The drawn read port has the replica port's sizes, and
+its wiring adds capacitance only, so at a settled read the cell's current
+equals the port's to the solver's precision. The row guards the drawn
+port's devices and connections, which a wrong length or a missing contact
+would move.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - V_RWL
-     - V_F of the replica
      - Cell current
      - Error
    * - tt
      - 0.704 V
-     - 0.182 V
-     - 1.00051 uA
-     - +0.051 %
+     - 1.000 uA
+     - 0.000 %
    * - ss_cold
      - 0.734 V
-     - 0.183 V
-     - 1.00052 uA
-     - +0.052 %
+     - 1.000 uA
+     - 0.000 %
    * - ff_hot
      - 0.668 V
-     - 0.181 V
-     - 1.00048 uA
-     - +0.048 %
+     - 1.000 uA
+     - 0.000 %
    * - sf_cold
      - 0.685 V
-     - 0.174 V
-     - 1.00050 uA
-     - +0.050 %
+     - 1.000 uA
+     - 0.000 %
    * - fs_hot
      - 0.718 V
-     - 0.176 V
-     - 1.00046 uA
-     - +0.046 %
+     - 1.000 uA
+     - 0.000 %
 
-The error also fits the 0.25 % that the plan's full-scale slope leaves to
-the unit current. signoff reports the row as met on the schematic, because
-the replica that drives RWL is not drawn yet, and the configuration ends
-SIGNOFF FAIL on that row alone until the replica is drawn or the row is
-listed in signoff/pending.
+A first version of the bench drove RWL from the replica's schematic, fed
+an ideal 16 uA. It read +0.046 to +0.052 % over the corners, the replica's
+own offset from its unit, but the replica is not drawn, so the row then
+ran partly on a schematic and the configuration could not be signed off.
 
 4 Simulation of the extraction
 ==============================

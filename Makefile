@@ -37,7 +37,7 @@ build/netlist/%.spice: cells/xschem/%.sch
 # in a folder of its own, so the generated device cells of two blocks never
 # meet.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-DRAWN   := beryl_mirror_core
+DRAWN   := beryl_mirror_core beryl_strongarm
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -56,10 +56,12 @@ build/extracted/beryl_mirror_core.merged.spice: build/layout/beryl_mirror_core.g
 	signoff extract signoff/beryl_mirror_core.toml beryl_mirror_core
 	$(PYTHON) tools/merge_fingers.py build/extracted/beryl_mirror_core.spice $@
 
-# The committed pictures: the core from its GDS, the datasheet's plots from
-# the run folders of a whole sign-off run (make check) in build/signoff.
-images: build/layout/beryl_mirror_core.gds
-	$${PYTHON_EXE:-python3} tools/layout_png.py $< doc/img/beryl_mirror_core.png
+# The committed pictures: the drawn blocks from their GDS, the datasheet's
+# plots from the run folders of a whole sign-off run (make check) in
+# build/signoff.
+images: build/layout/beryl_mirror_core.gds build/layout/beryl_strongarm.gds
+	$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/beryl_mirror_core.gds doc/img/beryl_mirror_core.png
+	$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/beryl_strongarm.gds doc/img/beryl_strongarm.png
 	$(PYTHON) tools/datasheet_plots.py build/signoff/beryl/spec doc/img
 
 # The datasheet's tables, from the reports of the same run. RUN names it.

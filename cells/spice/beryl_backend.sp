@@ -22,6 +22,10 @@ xdec     DECL VSS VSS VDD VDD DEC sky130_fd_sc_hd__buf_2
 * (894 um2, on BOTTOM) and of the Miller capacitor (1806 um2, on DUMP) are
 * added here. C_INT has its met3 plate on VSS, where it loads nothing, and
 * V_INT carries the routing around its 40 500 um2.
+* The comparator is drawn and carries its own wiring in its extraction.
+* V_TH and DECL keep their estimates for the wires from the divider to the
+* comparator and from the comparator to the phase generator and the output
+* buffer, which stay estimates until the top level is drawn.
 cwint    V_INT  VSS  100f
 cwtop    TOP    VSS  20f
 cwbottom BOTTOM VSS  60f

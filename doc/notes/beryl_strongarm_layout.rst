@@ -13,8 +13,8 @@ layout/beryl_strongarm.tcl draws the comparator in Magic with the kit's
 device generator and writes build/layout/beryl_strongarm.gds (`make
 layout`). Every device is a single finger without a guard ring, placed in
 rows on a 3 um pitch. Each row has a tap strip of its own beside it (n-tap
-in the well for the pfet rows, p-tap for the nfet rows), so no device is
-more than about 2 um from a tap. Pins leave each device on metal2 columns
+in the well for the pfet rows, p-tap for the nfet rows), so every device
+lies within 3 um of a tap. Pins leave each device on metal2 columns
 into the channel above or below its row, where every net has a metal3
 track, and metal4 trunks join a net's tracks in two channels.
 
@@ -201,3 +201,22 @@ The extraction holds 35 devices against the schematic's 27: the second
 half of M1 and of M2 and six dummies. The column benches simulate Magic's
 netlist as it is (the layout key of beryl_strongarm in
 signoff/beryl.toml), since merging so few devices would save nothing.
+
+The conversion of 11 cells at tt in the 16 uA range (`signoff sim
+signoff/beryl.toml convert --corner tt --at range64=0`, mirror core
+extracted, every other block from its schematic) gives the same result
+with the comparator's schematic and with its extraction, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Comparator
+     - COUNT
+     - Code
+   * - Schematic
+     - 74
+     - 10.8 LSB
+   * - Extracted layout
+     - 74
+     - 10.8 LSB

@@ -42,7 +42,7 @@ build/netlist/beryl_mirror_core.spice: cells/xschem/beryl_mirror_half.sch cells/
 # in a folder of its own, so the generated device cells of two blocks never
 # meet.
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-DRAWN   := beryl_mirror_core beryl_integrator beryl_cell8t
+DRAWN   := beryl_mirror_core beryl_integrator beryl_strongarm beryl_cell8t
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

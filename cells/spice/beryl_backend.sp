@@ -18,10 +18,11 @@ xphase   CLK INTEGRATE RST_INT DECL
 xdec     DECL VSS VSS VDD VDD DEC sky130_fd_sc_hd__buf_2
 
 * wire loads
-* The integrator is drawn, so its plates and its own routing come with its
-* extraction. What stays here is wiring between blocks, estimated until the
-* column's top level is drawn: the V_TH tap to the comparator and the
-* latched decision to its buffer.
+* The integrator and the comparator are drawn, so their plates and their
+* own routing come with their extractions. What stays here is wiring
+* between blocks, estimated until the column's top level is drawn: the V_TH
+* tap to the comparator, and the latched decision to the phase generator
+* and the output buffer.
 cwvth    V_TH   VSS  10f
 cwdec    DECL   VSS  10f
 

@@ -13,11 +13,19 @@ the packets. A pin selects a 16 uA or a 64 uA full scale. Supply is 1.1 to
 
 ## 1 Block diagram
 
+The IP is the cell beryl_mac, in three views with the datasheet's pins in
+one order: SPICE (`cells/spice/beryl_mac.sp`: the column, the sequencer
+through d_cosim and the kit buffers), an xschem symbol
+(`cells/xschem/beryl_mac.sym`) and a Verilog view (`rtl/beryl_mac.sv`),
+whose analog column the real-number model fills in simulation.
+
 The column is built from the blocks below. Leaf cells are xschem schematics
 drawn as sheets in `cells/xschem`, and the upper levels are SPICE in
-`cells/spice`. The mirror core is drawn: its sheet is a hand-drawn frame with
-its half-unit array typed out, and `layout/beryl_mirror_core.tcl` draws its
-layout in Magic.
+`cells/spice`. Four blocks are drawn, each by a short Magic script in
+`layout/` with a sign-off configuration of its own: the mirror core, the
+integrator, the comparator and the 8T cell. The whole-column benches
+simulate their extractions (capacitance only), and the wires between blocks
+stay estimated loads in the upper levels.
 
 ```
  IREF ─►┌──────────┐ V_RWL  ┌───────────────────────┐
@@ -49,18 +57,19 @@ in LSB is COUNT / 5 - 4. The blocks and their sources are listed below.
 
 | Block | Source | Function |
 |---|---|---|
-| beryl_cell8t | xschem | 6T cell with a two-NMOS read port |
+| beryl_cell8t | xschem, drawn | 6T cell with a two-NMOS read port |
 | beryl_rwl_driver | xschem | passes V_RWL to the read wordline when ACT is 1 |
 | beryl_replica | xschem | V_RWL servo on 16 or 4 replica ports, V_F reference, NBIAS |
-| beryl_mirror_core | xschem, drawn | four input and four output units in the RBL well, output cascodes, C_QFG, cutoff pfet, QRST switch |
+| beryl_mirror_core | xschem, drawn | four input and four output units in the RBL well (each two of the half-unit sheet beryl_mirror_half), output cascodes, C_QFG, cutoff pfet, QRST switch |
 | beryl_well_servo | xschem | holds RBL at V_F below VDD through G while QRST is asserted, leaves SRV floating once QRST is released, and makes the output cascodes' bias level (CBREF) |
 | beryl_cascode_bias | xschem | class-AB unity-gain buffer that copies CBREF onto the output cascodes' gates (CB) |
-| beryl_integrator | xschem | C_INT, dump loop, reset and steering switches, charge packet |
-| beryl_strongarm | xschem | comparator of V_INT against V_TH with its SR latch |
+| beryl_integrator | xschem, drawn | C_INT and C_PK in one common-centroid MIM array, dump loop, reset and steering switches |
+| beryl_strongarm | xschem, drawn | comparator of V_INT against V_TH with its SR latch |
 | beryl_vref_divider | xschem | V_TH and V_RST taps on VREF |
+| beryl_mac | SPICE, symbol, Verilog view | the IP's top cell: column, sequencer and kit buffers with the datasheet's pins |
 | beryl_array, beryl_mirror, beryl_backend, beryl_phase, beryl_column | SPICE | upper levels, kit buffers, phase generator and wire loads |
 | beryl_seq | SystemVerilog | sequencer, held RANGE and activations, 8-bit counter and overflow, run in ngspice through d_cosim |
-| beryl_column (model) | SystemVerilog | real-number model of the analog column, in `model/`, run under beryl_seq in Icarus |
+| beryl_column (model) | SystemVerilog | real-number model of the analog column, in `model/`, run under the Verilog view of beryl_mac in Icarus |
 
 ## 2 Results
 

@@ -39,8 +39,8 @@ model fills in simulation. Its symbol is shown below.
    The beryl_mac symbol, with the direction of each pin.
 
 The pins are listed below in that order. Every digital input is taken by
-the sequencer and reaches the analog blocks through a kit buffer, and every
-output leaves through one.
+the sequencer and reaches the analog blocks through a kit buffer. The
+outputs leave the sequencer directly.
 
 ==========  =========  =====  ==================================================
 Pin         Direction  Width  Function
@@ -196,3 +196,19 @@ writes. Their areas and wiring capacitances are in the rows of section 5.
 
    The drawn mirror core: half units in a point-symmetric 4 x 4 grid with
    dummies, the QFG capacitors above and the output cascodes below.
+
+.. figure:: img/beryl_integrator.png
+
+   The drawn integrator: C_INT and C_PK in one common-centroid array of
+   21.26 um MIM units with a ring of dummies, C_PK's two units point-symmetric
+   about the centre, and the switches and the dump loop on the left.
+
+.. figure:: img/beryl_strongarm.png
+
+   The drawn comparator: mirror-symmetric about its input pair, which is a
+   cross-quad with dummies, and the SR latch and output buffer below.
+
+.. figure:: img/beryl_cell8t.png
+
+   The drawn 8T cell at a 3.1 um pitch: the latch, the access devices and
+   the read port in one row, with the column's lines on metal2.

@@ -305,7 +305,7 @@ checks it. Where a row stays open, signoff/pending names it.
    * - R36
      - The IP has no top cell with its own pins.
      - function
-     - beryl_mac is the IP's top cell in three views with the datasheet's pins in one order: SPICE (cells/spice/beryl_mac.sp, the column, the sequencer through d_cosim and the kit buffers, outputs included), an xschem symbol and a Verilog view (rtl/beryl_mac.sv) whose analog column the real-number model fills. convert, codes and power drive it through its pins, and the model's conversions and the logic bench run under its Verilog view. A pytest compares the pins of the three views.
+     - beryl_mac is the IP's top cell in three views with the datasheet's pins in one order: SPICE (cells/spice/beryl_mac.sp, the column, the sequencer through d_cosim and the kit buffers into the column), an xschem symbol and a Verilog view (rtl/beryl_mac.sv) whose analog column the real-number model fills. convert, codes and power drive it through its pins, and the model's conversions and the logic bench run under its Verilog view. A pytest compares the pins of the three views.
      - convert, codes, power, logic, tests/test_top_cell.py
    * - R37
      - A well clamp removes the charge bound but not the right-half-plane zero of the G to RBL path.

@@ -29,6 +29,27 @@ def rows(path):
     return found + table.get("spec", [])
 
 
+def corners(path):
+    """The corner names of a configuration and of the files it includes."""
+    table = tomllib.loads(Path(path).read_text())
+    found = corners(ROOT / table["include"]) if "include" in table else []
+    return found + [corner["name"] for corner in table.get("corner", [])]
+
+
+def planned(row, names):
+    """What a row asks to run, for a row whose runs gave no value."""
+    chosen = row.get("corners", names)
+    parts = [chosen[0] if len(chosen) == 1 else f"{len(chosen)} corners"]
+    ranges = row.get("at", {}).get("range64")
+    if ranges is not None:
+        ranges = ranges if isinstance(ranges, list) else [ranges]
+        parts.append(" and ".join(RANGES[str(value)] for value in ranges)
+                     + (" ranges" if len(ranges) > 1 else " range"))
+    if row.get("samples"):
+        parts.append(f"{row['samples']} samples")
+    return ", ".join(parts)
+
+
 def drawn(path):
     """The cells of a configuration that carry a layout."""
     table = tomllib.loads(Path(path).read_text())
@@ -111,6 +132,8 @@ def source(run, row, entries, blocks):
     bench = figure.split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
+    if bench in blocks:
+        return "drawn layout"
     netlists = sorted((run / "spec" / bench).glob("*/cells.spice"))
     if not netlists:
         raise SystemExit(f"datasheet_tables: no netlist of bench {bench} in {run}")
@@ -120,7 +143,8 @@ def source(run, row, entries, blocks):
         raise SystemExit(f"datasheet_tables: bench {bench} extracts blocks in some runs only")
     if not extracted:
         return "transistors, schematics"
-    return "transistors, extracted " + ", ".join(block.removeprefix("beryl_") for block in extracted)
+    return "transistors, extracted " + ", ".join(block.removeprefix("beryl_").replace("_", " ")
+                                                 for block in extracted)
 
 
 def values(run):
@@ -157,6 +181,7 @@ def report_rows(run, configuration, reasons):
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     table = values(run)
     blocks = drawn(configuration)
+    names = corners(configuration)
     name = report["name"]
     lines = []
     for row in rows(configuration):
@@ -167,22 +192,28 @@ def report_rows(run, configuration, reasons):
         if "min" not in row and "max" not in row:
             status = "reported"
         elif item is None:
-            raise SystemExit(f"datasheet_tables: {run} has no item for row {row['name']}")
+            figure = report["figures"].get("spec." + row["name"])
+            if figure is None:
+                raise SystemExit(f"datasheet_tables: {run} has neither an item nor a figure for row {row['name']}")
+            inside = row.get("min", -float("inf")) <= figure <= row.get("max", float("inf"))
+            status = "met" if inside else "missed"
         elif item["status"] == "pass":
             status = "met"
         elif "pending" in item:
-            key = f"{name}:spec:{row['name']}"
-            if key not in reasons:
-                raise SystemExit(f"datasheet_tables: open row {key} has no line in signoff/pending")
-            status = "open: " + reasons[key]
+            status = "open"
         else:
             status = "missed"
         missing = re.match(r"(\d+ of \d+ runs) gave no value", item["text"]) if item else None
         if missing:
-            status += f" No value in {missing.group(1)}."
+            status += f" (no value in {missing.group(1)})"
+        if status.startswith("open"):
+            key = f"{name}:spec:{row['name']}"
+            if key not in reasons:
+                raise SystemExit(f"datasheet_tables: open row {key} has no line in signoff/pending")
+            status += ": " + reasons[key]
         if row.get("stretch"):
             status = "stretch, " + status
-        lines.append([row.get("about", row["name"]), condition(entries) if entries else "",
+        lines.append([row.get("about", row["name"]), condition(entries) if entries else planned(row, names),
                       source(run, row, entries, blocks), low, typical(entries), high, limit(row), status])
     return report["verdict"], lines
 

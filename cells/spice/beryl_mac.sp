@@ -45,17 +45,20 @@ ato_analog
 +  done_d integrate_d rst_int_n_d qrst_n_d]
 + [act_q15 act_q14 act_q13 act_q12 act_q11 act_q10 act_q9 act_q8
 +  act_q7 act_q6 act_q5 act_q4 act_q3 act_q2 act_q1 act_q0
-+  range_q overflow_q
-+  count_q7 count_q6 count_q5 count_q4 count_q3 count_q2 count_q1 count_q0
-+  done_q integrate rst_int_n qrst_n] to_analog
++  range_q OVERFLOW
++  COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
++  DONE integrate rst_int_n qrst_n] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1f t_rise=100p t_fall=100p
 
 * ---------------------------------------------------------------------------
-* Kit cells between the logic, the column and the pins
+* Kit cells between the logic and the column
 * ---------------------------------------------------------------------------
 * The logic's resets leave inverted, so its outputs are low at the operating
-* point, and the inverters here restore them.
+* point, and the inverters here restore them. COUNT, DONE and OVERFLOW leave
+* the logic's bridge directly: kit buffers there cost a fifth of the
+* transistor conversion's run time, because every count edge then sets the
+* time step, and they drive no analog block.
 
 xinv_rst  rst_int_n VSS VSS VDD VDD rst_int sky130_fd_sc_hd__inv_2
 xinv_qrst qrst_n    VSS VSS VDD VDD qrst    sky130_fd_sc_hd__inv_2
@@ -76,17 +79,6 @@ xbuf_act12 act_q12 VSS VSS VDD VDD act_b12 sky130_fd_sc_hd__buf_2
 xbuf_act13 act_q13 VSS VSS VDD VDD act_b13 sky130_fd_sc_hd__buf_2
 xbuf_act14 act_q14 VSS VSS VDD VDD act_b14 sky130_fd_sc_hd__buf_2
 xbuf_act15 act_q15 VSS VSS VDD VDD act_b15 sky130_fd_sc_hd__buf_2
-
-xbuf_count0 count_q0 VSS VSS VDD VDD COUNT0   sky130_fd_sc_hd__buf_2
-xbuf_count1 count_q1 VSS VSS VDD VDD COUNT1   sky130_fd_sc_hd__buf_2
-xbuf_count2 count_q2 VSS VSS VDD VDD COUNT2   sky130_fd_sc_hd__buf_2
-xbuf_count3 count_q3 VSS VSS VDD VDD COUNT3   sky130_fd_sc_hd__buf_2
-xbuf_count4 count_q4 VSS VSS VDD VDD COUNT4   sky130_fd_sc_hd__buf_2
-xbuf_count5 count_q5 VSS VSS VDD VDD COUNT5   sky130_fd_sc_hd__buf_2
-xbuf_count6 count_q6 VSS VSS VDD VDD COUNT6   sky130_fd_sc_hd__buf_2
-xbuf_count7 count_q7 VSS VSS VDD VDD COUNT7   sky130_fd_sc_hd__buf_2
-xbuf_done   done_q   VSS VSS VDD VDD DONE     sky130_fd_sc_hd__buf_2
-xbuf_over   overflow_q VSS VSS VDD VDD OVERFLOW sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------------------
 * Column

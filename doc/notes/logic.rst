@@ -118,9 +118,9 @@ in[20:5]    act_in[15:0]        pins ACT[15:0]
 out[0]      qrst, inverted      inv_2 in the top cell, buf_2 in the column
 out[1]      rst_int, inverted   inv_2 in the top cell, buf_2 in the column
 out[2]      integrate           buf_2 in the column
-out[3]      done                buf_2 in the top cell to pin DONE
-out[11:4]   count[7:0]          buf_2 in the top cell to pins COUNT[7:0]
-out[12]     overflow            buf_2 in the top cell to pin OVERFLOW
+out[3]      done                none, pin DONE
+out[11:4]   count[7:0]          none, pins COUNT[7:0]
+out[12]     overflow            none, pin OVERFLOW
 out[13]     range_q             buf_2 in the column
 out[29:14]  act_q[15:0]         buf_2 in the top cell
 ==========  ==================  ==================================================

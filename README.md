@@ -107,13 +107,13 @@ not kept (design note: The well's charge in SETTLE).
 ## 3 Use
 
 Two commands do all the set-up on a fresh machine, installing what they need
-(Debian and PyPI packages) and building the netlists, the core's layout and
-its extraction, and the logic.
+(Debian and PyPI packages) and building the netlists, the drawn blocks'
+layouts and extractions, and the logic.
 
 | Command | What it does |
 |---|---|
 | `.ci/main` | main job: the convert bench at tt in the 16 uA range, whose second conversion holds the deck's measured cells (11, set in `benches/convert.sp`). It prints a line as each stage starts (block decks, transistor conversion, model), and its last line reads, for example, `main: COUNT 74 (nominal 75), code 10.80 LSB (nominal 11), corner tt, range 16 uA, 11 active cells`. Its results land in `build/main/spec/convert/tt_range64_0.0`: `command.log` holds every figure, and each deck has a folder of its own. It takes about 9 minutes on one core. |
-| `.ci/run` | the tests: netlists, layout, extraction, logic, the sequencer's unit testbench, pytest, then `make check`, which prints `signoff/pending` and runs `signoff run` on `signoff/beryl_mirror_core.toml` and `signoff/beryl.toml` |
+| `.ci/run` | the tests: netlists, the drawn blocks' layouts and extractions, logic, the sequencer's unit testbench, pytest, then `make check`, which prints `signoff/pending` and runs `signoff run` on the configuration of each drawn block (`signoff/beryl_mirror_core.toml`, `beryl_integrator.toml`, `beryl_strongarm.toml`, `beryl_cell8t.toml`) and on the column's, `signoff/beryl.toml` |
 
 The project needs `signoff`, the sign-off command installed on the machine,
 besides xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, OpenROAD
@@ -130,7 +130,7 @@ what each one shows.
 | `make seq-check`, `backend-check`, `dump-loop`, `replica-check` | single-block design checks at tt |
 | `make logic-test`, `logic-reset`, `logic-bench` | the sequencer's unit testbench, its reset test and the bench around the model, in Icarus |
 | `make model-records` | the model's code sweeps and 10 000 random conversions a range at each corner, into `doc/model_records_tables.rst` and two plots (needs matplotlib) |
-| `make datasheet`, `make images` | the datasheet's tables and plots from a whole sign-off run in `build/signoff` (the plots need matplotlib) |
+| `make datasheet`, `make images` | the datasheet's tables, and its plots, the drawn blocks' pictures and the top cell's symbol, from a whole sign-off run in `build/signoff` (the plots need matplotlib) |
 
 The last whole run of `.ci/run` on a clean clone with an empty HOME, on
 commit 858c216, took 25.2 minutes on 8 cores. A rerun on commit 6668080, after
@@ -152,7 +152,8 @@ missed rows are in `doc/`.
   benches, the full-scale, memory and input-impedance benches with the
   figures of the design before the well's charge was studied, the mirror's
   hand sizing, the well's charge in SETTLE, the output cascode bias buffer,
-  the core's layout, the integrator's sizing, the error budget of the main
+  the layouts of the core, the integrator, the comparator and the 8T cell,
+  the integrator's sizing, the error budget of the main
   row, the replica, the IREF pin, the model's parameters and equations, the
   logic and the flow.
 - `doc/attempts/` holds the recorded attempts on each row that is still
@@ -161,4 +162,5 @@ missed rows are in `doc/`.
   its cause and fix.
 - `doc/crossings.rst` holds the runs at crossed corners, with the command of
   each.
-- `doc/img/` holds the datasheet's plots and the drawn core.
+- `doc/img/` holds the datasheet's plots, the top cell's symbol and the
+  four drawn blocks.

@@ -93,9 +93,18 @@ clean:
 test: all logic-test
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' sign-offs run beside the column's and print their logs
+# when it ends. Each block's verdict still gates the target.
 signoff: all
-	for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
-	signoff run signoff/beryl.toml
+	@mkdir -p build/blocks
+	@pids=""; \
+	for block in $(DRAWN); do \
+	  signoff run signoff/$$block.toml > build/blocks/$$block.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/beryl.toml; column=$$?; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for block in $(DRAWN); do echo "signoff run signoff/$$block.toml"; cat build/blocks/$$block.log; done; \
+	test $$column -eq 0 && test $$failed -eq 0
 
 # Main job: the convert bench at tt, 16 uA range. Its second conversion
 # holds the deck's measured cells, and the last line sums it up. The stage

@@ -8,8 +8,12 @@ Column model
 1 Equations
 -----------
 
-``model/beryl_column.sv`` describes the analog column with real numbers and
-runs under the sequencer, ``rtl/beryl_seq.sv``, in Icarus. Each parameter is
+``model/beryl_column.sv`` describes the analog column with real numbers,
+with the pins of the column's SPICE view, and fills the column of the top
+cell's Verilog view, ``rtl/beryl_mac.sv``, under the sequencer
+``rtl/beryl_seq.sv`` in Icarus. The cells take their weights through WWL,
+WBL and WBLB as the drawn cells do, so the model's runs write them through
+the pins before each START. Each parameter is
 measured by a short block simulation at the corner being modelled (design
 note: Model parameters). The model steps from clock edge to clock edge and
 solves the integrator exactly between them.

@@ -74,35 +74,58 @@ in LSB is COUNT / 5 - 4. The blocks and their sources are listed below.
 ## 2 Results
 
 The datasheet, `doc/datasheet.rst`, gives every row of the specification and
-of the project with its limit, its typical values, its worst corner and its
-source (transistors with the extracted core, the model, the logic's RTL or
-its routed layout). Its tables are generated from the reports of the last
-clean-clone CI run by `make datasheet`, and its plots by `make images`.
+of the project with its conditions, its lowest, typical and highest values
+with the corner of each, its limit, its status and its source. The source
+names the blocks that each figure simulates from their extracted layout,
+and the others come from their schematics. Its tables are generated from
+the reports of the last clean-clone CI run by `make datasheet`, and its
+plots and pictures by `make images`.
 
-The last clean-clone CI run (commit 858c216) ended SIGNOFF PASS for the
-drawn mirror core (`signoff/beryl_mirror_core.toml`) and SIGNOFF OPEN for the
-column (`signoff/beryl.toml`): every row but the five below is met, and the
-four planted faults are caught. The model meets its agreement row at every
-corner and in both ranges, the logic bench and the reset test report no
-failure and no unknown output, and the routed sequencer meets its slack and
-routing rows. The rows that stay open, each in `signoff/pending` with its
-best figure and the design notes that record its attempts, are listed below. Their figures
-come from transistors: the mirror core extracted from its layout, the other
-blocks from their schematics.
+The last clean-clone CI run (commit COMMIT) ended SIGNOFF PASS for each of
+the four drawn blocks and SIGNOFF OPEN for the column (`signoff/beryl.toml`):
+every row but the five below is met, and the five planted faults are
+caught. The model meets its agreement row at every corner and in both
+ranges, the logic bench and the reset test report no failure and no unknown
+output, and the routed sequencer meets its slack and routing rows. The rows
+that stay open, each in `signoff/pending` with its best figure and the
+design notes that record its attempts, are listed below. Their figures come
+from transistors, with the mirror core and the 8T cells extracted from
+their layouts and, in the start-up and conversion benches, the integrator
+and the comparator too.
 
 | Row | Limit | Worst figure |
 |---|---|---|
-| fullscale | within 2 % | -4.02 %, fs_hot, 16 uA range; three runs at sf_cold never settle |
+| fullscale | within 2 % | -3.94 %, fs_hot, 16 uA range; three runs at sf_cold never settle |
 | history_error | 0.2 LSB | 0.122 LSB where the runs settle; no value for the three runs at sf_cold |
 | release_vf | 0.15 to 0.21 V | 0.125 V, fs_hot, and 0.138 V, ff_hot, 16 uA range |
 | step_release_vf | 0.15 to 0.21 V | 0.052 V, fs_hot, 16 uA range |
-| startup_forward_bias | 0.3 V | 0.499 V, sf_cold, 16 uA range |
+| startup_forward_bias | 0.3 V | 0.503 V, sf_cold, 16 uA range |
 
 The first four trace to the well servo: it cannot bring G within 12 mV of
 VDD at fs_hot, and alone it cannot move G by 150 mV inside SETTLE after the
 fall with a range change. A well clamp that supplied the well's charge
 held the memory under 0.1 LSB but conducted at rest at fs_hot, so it was
-not kept (design note: The well's charge in SETTLE).
+not kept (design note: The well's charge in SETTLE). The well is also
+forward biased after power-up, before the servo pulls G down (failure note:
+Forward bias of the well after power-up).
+
+The drawn blocks are listed below with the figures of the same run.
+
+| Block | Area (um2) | Wiring (fF) | Row on the block alone | Worst figure |
+|---|---|---|---|---|
+| beryl_mirror_core | 35 082 | 9 500 | core_ratio, within 0.25 % | 0.127 %, fs_hot |
+| beryl_integrator | 120 808 | 1 212 | pk_ratio, within 0.28 % | 0.165 %, ff_hot |
+| beryl_strongarm | 1 921 | 283 | comparator_offset, within 2 mV | -0.634 mV, fs_hot |
+| beryl_cell8t | 48.8 (3.1 um pitch) | 13.3 | cell_unit_current, within 0.5 % | 0.000 % |
+
+The drawn area is 158 593 um2 with the sixteen cells, most of it the
+integrator's MIM array (C_INT of 81.7 pF in 89 units with a ring of
+dummies). The whole-column benches simulate the extractions of all four
+blocks, capacitance only, and the wires between blocks stay estimated loads.
+At tt the conversion of 11 cells reads COUNT 74 (10.8 LSB) in the 16 uA
+range, as before the drawing, although the drawn integrator's packet is
+1.2 % larger than its schematic's (extracted coupling on the plate lines).
+At ss_cold it reads 9.4 LSB against the row's lower limit of 9.
 
 ## 3 Use
 
@@ -133,9 +156,7 @@ what each one shows.
 | `make datasheet`, `make images` | the datasheet's tables, and its plots, the drawn blocks' pictures and the top cell's symbol, from a whole sign-off run in `build/signoff` (the plots need matplotlib) |
 
 The last whole run of `.ci/run` on a clean clone with an empty HOME, on
-commit 858c216, took 25.2 minutes on 8 cores. A rerun on commit 6668080, after
-changes to documents and open items only, gave the same figures and verdicts
-in 26.5 minutes.
+commit COMMIT, took MINUTES minutes on 8 cores.
 
 ## 4 Documents
 

@@ -94,14 +94,19 @@ test: all logic-test
 	$(PYTHON) -m pytest -q tests
 
 # The drawn blocks' sign-offs run beside the column's and print their logs
-# when it ends. Each block's verdict still gates the target.
+# when it ends. Each block's verdict still gates the target. The column's
+# run takes half again as many jobs as there are cores, because signoff
+# starts benches in the order of their rows: codes and power, whose rows
+# come last, then start beside the ten conversions and not after them.
+JOBS := $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 signoff: all
 	@mkdir -p build/blocks
 	@pids=""; \
 	for block in $(DRAWN); do \
 	  signoff run signoff/$$block.toml > build/blocks/$$block.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	signoff run signoff/beryl.toml; column=$$?; \
+	signoff run -j $(JOBS) signoff/beryl.toml; column=$$?; \
 	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
 	for block in $(DRAWN); do echo "signoff run signoff/$$block.toml"; cat build/blocks/$$block.log; done; \
 	test $$column -eq 0 && test $$failed -eq 0

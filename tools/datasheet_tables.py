@@ -188,7 +188,7 @@ def report_rows(run, configuration, reasons):
         item = items.get(row["name"])
         entries = table.get(row["name"], [])
         low = extreme(entries, min) if entries else "no value"
-        high = extreme(entries, max) if len(entries) > 1 else ""
+        high = extreme(entries, max) if entries else ""
         if "min" not in row and "max" not in row:
             status = "reported"
         elif item is None:

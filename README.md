@@ -81,7 +81,7 @@ and the others come from their schematics. Its tables are generated from
 the reports of the last clean-clone CI run by `make datasheet`, and its
 plots and pictures by `make images`.
 
-The last clean-clone CI run (commit COMMIT) ended SIGNOFF PASS for each of
+The last clean-clone CI run (commit dac7465) ended SIGNOFF PASS for each of
 the four drawn blocks and SIGNOFF OPEN for the column (`signoff/beryl.toml`):
 every row but the five below is met, and the five planted faults are
 caught. The model meets its agreement row at every corner and in both
@@ -135,7 +135,7 @@ layouts and extractions, and the logic.
 
 | Command | What it does |
 |---|---|
-| `.ci/main` | main job: the convert bench at tt in the 16 uA range, whose second conversion holds the deck's measured cells (11, set in `benches/convert.sp`). It prints a line as each stage starts (block decks, transistor conversion, model), and its last line reads, for example, `main: COUNT 74 (nominal 75), code 10.80 LSB (nominal 11), corner tt, range 16 uA, 11 active cells`. Its results land in `build/main/spec/convert/tt_range64_0.0`: `command.log` holds every figure, and each deck has a folder of its own. It takes about 9 minutes on one core. |
+| `.ci/main` | main job: the convert bench at tt in the 16 uA range, whose second conversion holds the deck's measured cells (11, set in `benches/convert.sp`). It prints a line as each stage starts (block decks, transistor conversion, model), and its last line reads, for example, `main: COUNT 74 (nominal 75), code 10.80 LSB (nominal 11), corner tt, range 16 uA, 11 active cells`. Its results land in `build/main/spec/convert/tt_range64_0.0`: `command.log` holds every figure, and each deck has a folder of its own. It takes about 12 minutes on one core. |
 | `.ci/run` | the tests: netlists, the drawn blocks' layouts and extractions, logic, the sequencer's unit testbench, pytest, then `make check`, which prints `signoff/pending` and runs `signoff run` on the configuration of each drawn block (`signoff/beryl_mirror_core.toml`, `beryl_integrator.toml`, `beryl_strongarm.toml`, `beryl_cell8t.toml`) and on the column's, `signoff/beryl.toml` |
 
 The project needs `signoff`, the sign-off command installed on the machine,
@@ -156,7 +156,7 @@ what each one shows.
 | `make datasheet`, `make images` | the datasheet's tables, and its plots, the drawn blocks' pictures and the top cell's symbol, from a whole sign-off run in `build/signoff` (the plots need matplotlib) |
 
 The last whole run of `.ci/run` on a clean clone with an empty HOME, on
-commit COMMIT, took MINUTES minutes on 8 cores.
+commit dac7465, took 29.2 minutes on 8 cores.
 
 ## 4 Documents
 

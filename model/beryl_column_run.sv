@@ -49,18 +49,7 @@ module beryl_column_run;
         .OVERFLOW (overflow)
     );
 
-    // Rows to 1, then the others to 0, a picosecond each
-    task automatic write_weights(input logic [15:0] word);
-        wbl  = 1'b1;
-        wblb = 1'b0;
-        wwl  = word;
-        #0.001 wwl = 16'd0;
-        wbl  = 1'b0;
-        wblb = 1'b1;
-        #0.001 wwl = ~word;
-        #0.001 wwl = 16'd0;
-        weight = word;
-    endtask
+    `include "weight_write.svh"
 
     initial begin
         #50;

@@ -118,18 +118,7 @@ module tb_beryl_logic;
         capture_armed   = 1'b1;
     endtask
 
-    // Rows to 1, then the others to 0, a picosecond each
-    task automatic write_weights(input logic [15:0] word);
-        weight = word;
-        wbl    = 1'b1;
-        wblb   = 1'b0;
-        wwl    = word;
-        #0.001 wwl = 16'd0;
-        wbl    = 1'b0;
-        wblb   = 1'b1;
-        #0.001 wwl = ~word;
-        #0.001 wwl = 16'd0;
-    endtask
+    `include "weight_write.svh"
 
     task automatic queue_next(input logic range_start, input logic [15:0] act_start);
         next_queued = 1'b1;

@@ -1,6 +1,6 @@
 cell8t: read current of the cell against the unit current, 16 uA range
 * ---------------------------------------------------------------------------
-* cell8t.sp  read current of one cell at the replica's V_RWL
+* cell8t.sp  read current of one cell against a replica port
 * ---------------------------------------------------------------------------
 
 * One replica read port, with the replica's own devices, is held at V_F

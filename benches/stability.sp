@@ -1,6 +1,6 @@
 stability: loop gain of the well, V_RWL, dump and cascode bias loops
 * ---------------------------------------------------------------------------
-* stability.sp  loop gain of every feedback loop of the column
+* stability.sp  loop gain of the column's loops in IDLE
 * ---------------------------------------------------------------------------
 .include iref_source.inc
 .include ../cells/spice/beryl_array.sp

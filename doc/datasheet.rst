@@ -142,6 +142,14 @@ from the stock OpenROAD flow. An open row is listed with its best figure
 and its recorded attempts in signoff/pending, and its status gives the
 reason in one line. Stretch rows gate nothing.
 
+The stability row holds four loops, all in IDLE with QRST and RST_INT
+asserted: the well servo, the V_RWL servo, the dump loop with C_INT on DUMP
+and the outer loop of the cascode bias buffer. In INTEGRATE, with C_INT
+switched away, the dump loop has less than 60 degrees of phase margin and
+rings before it settles, and the buffer's two follower loops have less than
+60 degrees. All of these loops are stable. The stability bench does not open
+them, so the row gives no figure for them.
+
 .. include:: datasheet_tables.rst
 
 6 Model records
@@ -183,8 +191,9 @@ model's plots, which come from the model records of section 6.
 
 .. figure:: img/loop_gains.png
 
-   Loop gains of the well servo, the V_RWL servo and the dump loop at tt,
-   zero cells (stability bench, transistors).
+   Loop gains of the well servo, the V_RWL servo and the dump loop in IDLE
+   at tt, zero cells (stability bench, transistors). The loops of INTEGRATE
+   are not shown.
 
 8 Layout
 ========

@@ -113,7 +113,7 @@ bench that shows it.
    * - S2
      - The stability bench left out the dump loop and the V_RWL loop at 16 active rows.
      - limit
-     - One bench prints the phase margin of every loop: the well servo at zero cells, the V_RWL loop at 0 and 16 rows, and the dump loop at 4 and 20 uA with C_INT connected. The worst sets pm_deg.
+     - One bench prints the phase margin of the loops in IDLE: the well servo at zero cells, the V_RWL loop at 0 and 16 rows, and the dump loop at 4 and 20 uA with C_INT connected. The worst sets pm_deg.
      - stability
 
 3 Changes after the review

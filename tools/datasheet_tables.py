@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parents[1]
 WIDTH    = 72
-REASON   = 90
+REASON   = 150
 SOURCES  = {"logic": "RTL in Icarus", "flow": "routed logic, OpenROAD"}
 FIGURES  = {"convert.code_error_lsb": "model against transistors",
             "convert.model_code_inl_lsb": "model"}

@@ -105,8 +105,9 @@ The first four trace to the well servo: it cannot bring G within 12 mV of
 VDD at fs_hot, and alone it cannot move G by 150 mV inside SETTLE after the
 fall with a range change. A well clamp that supplied the well's charge
 held the memory under 0.1 LSB but conducted at rest at fs_hot, so it was
-not kept (design note: The well's charge in SETTLE). The well is also
-forward biased after power-up, before the servo pulls G down (failure note:
+not kept (design note: The well's charge in SETTLE). The well is forward
+biased past 0.3 V after the supply ramp, before the servo is up, and at a
+range change combined with a step of the active cells (failure note:
 Forward bias of the well after power-up).
 
 The drawn blocks are listed below with the figures of the same run.

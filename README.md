@@ -157,7 +157,9 @@ what each one shows.
 | `make datasheet`, `make images` | the datasheet's tables, and its plots, the drawn blocks' pictures and the top cell's symbol, from a whole sign-off run in `build/signoff` (the plots need matplotlib) |
 
 The last whole run of `.ci/run` on a clean clone with an empty HOME, on
-commit dac7465, took 29.2 minutes on 8 cores.
+commit 8ad1230, took 43.4 minutes on 8 cores. It ended SIGNOFF OPEN for the
+column, with only the rows of `signoff/pending` open, and SIGNOFF PASS for
+the four drawn blocks.
 
 ## 4 Documents
 
